@@ -1,0 +1,20 @@
+overt_balun supply power in normal operation and idle current
+.include fixture.sp
+
+* sources
+Vsupply vdd_src 0 pwl(0 0 1u {vdd})
+Vemf emf 0 0
+Vtest test_drive 0 0
+* normal from power-up, off from 30 us
+Ven en_drive 0 pwl(0 {vdd} 30u {vdd} 30.01u 0)
+
+.control
+tran 100n 50u
+
+let supply_mw = v(vdd_src)*(-i(vsupply))*1e3
+let supply_ua = -i(vsupply)*1e6
+meas tran power_mw avg supply_mw from=20u to=30u
+meas tran idle_ua avg supply_ua from=45u to=50u
+.endc
+
+.end

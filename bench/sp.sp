@@ -1,0 +1,48 @@
+* sp: gain, balance, match and stability of overt_balun in normal mode
+
+.include fixture.sp
+
+* EMF of 2 V, so half the EMF is 1 V
+Vrf emf 0 dc 0 ac 2
+Vsupply vdd_src 0 {vdd}
+Ven en_drive 0 {vdd}
+Vtest test_drive 0 0
+* output excitation for the second stability run
+Iout rf_outn rf_outp dc 0 ac 0
+
+.control
+set num_threads=1
+
+* operating point
+op
+let stack_ma = -1000*i(l.xdut.xl1.l1)
+let x_dc_v = v(xdut.x)
+let s_dc_v = v(xdut.s)
+print stack_ma x_dc_v s_dc_v
+
+* gain and balance at f0
+ac lin 1 1.227g 1.227g
+let diff = v(rf_outp) - v(rf_outn)
+let gain_db = db(diff)
+let gain_x_db = db(v(xdut.x))
+let imbalance_db = abs(db(v(rf_outp)/v(rf_outn)))
+let phase_error_deg = abs(180 - abs(180/pi*cph(v(rf_outp)/v(rf_outn))))
+print gain_db gain_x_db imbalance_db phase_error_deg
+
+* input match over the band
+ac lin 21 1.217g 1.237g
+let zin = v(src)/((v(emf) - v(src))/50)
+let s11 = db((zin - 50)/(zin + 50))
+let s11_db = vecmax(s11)
+print s11_db
+
+* two excitations for the two-port, 0.1 to 6 GHz
+ac dec 40 100meg 6g
+write sp_forward.raw v(src) v(emf) v(rf_outp) v(rf_outn)
+alter @vrf[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 40 100meg 6g
+write sp_reverse.raw v(src) v(emf) v(rf_outp) v(rf_outn)
+.endc
+
+.end

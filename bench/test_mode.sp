@@ -1,0 +1,37 @@
+overt_balun gain shift when the test mode is enabled
+.include fixture.sp
+
+* sources
+Vsupply vdd_src 0 {vdd}
+Ven en_drive 0 {vdd}
+Vtest test_drive 0 0
+* half the EMF is 1 V
+Vemf emf 0 dc 0 ac 2
+
+.csparam vdd_level={vdd}
+
+.control
+* The branch current shows that each operating point started the bias.
+op
+let branch_normal_ma = l.xdut.xls.l1#branch*1e3
+ac lin 1 1.227g 1.227g
+let gain_normal_db = db(v(rf_outp)-v(rf_outn))
+
+alter vtest dc=vdd_level
+op
+let branch_test_ma = l.xdut.xls.l1#branch*1e3
+ac lin 1 1.227g 1.227g
+let gain_test_db = db(v(rf_outp)-v(rf_outn))
+
+let branch_normal_ma = op1.branch_normal_ma
+let gain_normal_db = ac1.gain_normal_db
+let branch_test_ma = op2.branch_test_ma
+let shift_db = abs(gain_test_db - gain_normal_db)
+print branch_normal_ma
+print branch_test_ma
+print gain_normal_db
+print gain_test_db
+print shift_db
+.endc
+
+.end

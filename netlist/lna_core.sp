@@ -1,0 +1,79 @@
+* lna_core: current-reuse CS-CG cascode and active balun
+
+.subckt lna_core RF_IN RF_OUTP RF_OUTN LS X S IREF_M1 IREF_B2 BIAS_EN_B VDD VSS
+
+* input DC block
+* 8 pF, 16 ohm at f0, kept inside the match
+XCB RF_IN g1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* first stage
+* gm/ID 15 at 3.3 mA, gm 50 mS, Cgs about 0.38 pF
+XM1 d1 g1 LS VSS sky130_fd_pr__nfet_01v8 W=576 L=0.15 nf=96 ad=83.5 as=90.7 pd=604.7 ps=657.6
+* Ct = gm1*Ls/50 ohm = 1.4 pF for Ls 1.4 nH, so C1 adds about 0.9 pF
+XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* cascode, gm/ID 12 and half of M1's width keeps the pole at d1 above 15 GHz
+XM2 X vb2 d1 VSS sky130_fd_pr__nfet_01v8 W=288 L=0.15 nf=48 ad=41.8 as=45.4 pd=302.3 ps=328.8
+Cw_d1 d1 VSS 40f
+Cw_x X VSS 30f
+
+* X-node damping to ground, never across L1
+* 155 ohm holds the gain from half the EMF to X near 19.5 dB
+XRX X rx VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+* 10 pF block, 13 ohm at f0
+XCX rx VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* C_L1 resonates L1 at f0 so the tail admittance is nearly real
+XCL1 X S sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* balun pair, lvt, gm/ID 8.5 at 1.65 mA each, gm 14 mS
+* wider pairs lose their own 1 dB point at X before M2 does at ss and -40 C
+XM3 outp g3 S VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XM4 outn g4 S VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+Cw_s S VSS 30f
+Cw_outp outp VSS 25f
+Cw_outn outn VSS 25f
+* common-gate half, gate bypassed
+* 5 pF, 26 ohm at f0
+XCG3 g3 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* common-source half driven from X
+* 2 pF against about 60 fF of Cgs4
+XC4 X g4 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* gates sit at VDD, so S takes the most headroom that the pair's VGS leaves
+XRG3 VDD g3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.5
+XRG4 g3 g4 VSS sky130_fd_pr__res_high_po w=0.69 l=42
+
+* loads
+* 210 and 243 ohm, a ratio of 1.16 that removes the systematic imbalance of the tail conductance
+* larger loads push the pair toward triode at ss and 125 C, where balance then fails
+XRLP VDD outp VSS sky130_fd_pr__res_high_po w=5.73 l=2.4
+XRLN VDD outn VSS sky130_fd_pr__res_high_po w=5.73 l=3.0
+
+* output coupling
+* 2 pF against the mixer gate's 60 fF
+XCOP outp RF_OUTP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCON outn RF_OUTN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* M1 bias: cascoded diode at 1/34 of M1 and 1/26 of M2
+* M1d sees the same VDS as M1, so the ratio holds at 0.25 V of headroom
+XM1D dd1 IREF_M1 VSS VSS sky130_fd_pr__nfet_01v8 W=16.8 L=0.15 nf=3 ad=2.44 as=3.25 pd=20.5 ps=27.5
+XM2D IREF_M1 vb2 dd1 VSS sky130_fd_pr__nfet_01v8 W=11 L=0.15 nf=2 ad=1.60 as=2.39 pd=13.3 ps=20.0
+Cw_iref IREF_M1 VSS 20f
+* 2 pF bypass, then 10 kohm to the gate keeps mirror noise off M1
+XCB1 IREF_M1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XRB1 IREF_M1 g1 VSS sky130_fd_pr__res_high_po w=0.69 l=21
+
+* VB2 replica: M2 density on 12.5 kohm sets M1's drain near 0.25 V
+XM2R IREF_B2 IREF_B2 sb2 VSS sky130_fd_pr__nfet_01v8 W=1.8 L=0.15 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2
+XRB2 sb2 VSS VSS sky130_fd_pr__res_high_po w=1 l=38
+XRV2 IREF_B2 vb2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.5
+* 2 pF holds M2's gate at AC ground
+XCV2 vb2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* power-down
+XMOFF1 IREF_M1 BIAS_EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFF2 vb2 BIAS_EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* supply decoupling, 20 pF
+XCDEC1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCDEC2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+.ends lna_core

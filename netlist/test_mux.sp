@@ -1,0 +1,20 @@
+* test_mux: DET_OUT and IBIAS_MON to ATEST through transmission gates
+
+.subckt test_mux DET_OUT IBIAS_MON ATEST SEL_DET SEL_DET_B SEL_MON SEL_MON_B VDD VSS
+
+* DET_OUT gate
+* 0.1 to 0.4 kohm from 0.3 to 0.7 V at ss cold, small against the 15 kohm detector load
+XNDET DET_OUT SEL_DET ATEST VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* twice the nfet width for equal conduction above mid-rail
+XPDET DET_OUT SEL_DET_B ATEST VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* IBIAS_MON gate
+* at 0.9 V both halves are near threshold at ss cold, and 10 uA then drops 0.16 V
+XNMON IBIAS_MON SEL_MON ATEST VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* about 10 nA off at ss hot, 0.1% of the monitor current
+XPMON IBIAS_MON SEL_MON_B ATEST VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* wire estimate
+Cw_atest ATEST VSS 30f
+
+.ends test_mux

@@ -1,0 +1,1 @@
+"""Reduction of the overt_balun benches' raw files and S-parameters."""
