@@ -6,7 +6,7 @@ BENCHES := sp noise p1db detector test_mode power function startup
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all logic characterise check unit logic-bench signoff tables calibrate plots clean
+.PHONY: all logic characterise check unit logic-bench signoff tables calibrate plots results clean
 
 all: logic characterise
 
@@ -45,6 +45,14 @@ tables:
 # detector conversion constant, from the detector bench at tt
 calibrate: logic
 	$(PYTHON) scripts/calibrate_detector.py
+
+# plots and the README's results table, from the last sign-off run
+RUN ?= the last sign-off run
+plots:
+	$(PYTHON) scripts/plots.py --label "schematic, $(RUN)"
+
+results:
+	$(PYTHON) scripts/results_table.py --run "$(RUN)"
 
 clean:
 	rm -rf build

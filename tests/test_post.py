@@ -1,7 +1,6 @@
 """The bench post scripts, run as signoff runs them."""
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -272,12 +271,8 @@ def tanh_point():
     return 10 * np.log10((2 * low) ** 2 / 0.4)
 
 
-def test_p1db_post_on_ngspice(case_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (case_path / "p1db.cir").write_text(P1DB_DECK)
-    subprocess.run(["ngspice", "-b", "p1db.cir"], cwd=case_path, check=True,
-                   capture_output=True, timeout=120)
+def test_p1db_post_on_ngspice(case_path, ngspice):
+    ngspice("p1db.cir", P1DB_DECK, timeout=120)
     assert (case_path / "p1db_-40.raw").is_file() and (case_path / "p1db_-14.raw").is_file()
     result = run_post("p1db_post", case_path)
     assert result.returncode == 0, result.stderr

@@ -1,7 +1,5 @@
 """Stability, match and port-loaded gain on two-ports with known answers."""
 
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -174,12 +172,8 @@ unlet Rbase
 """
 
 
-def test_ngspice_wrs2p(case_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (case_path / "sp.cir").write_text(SP_DECK)
-    subprocess.run(["ngspice", "-b", "sp.cir"], cwd=case_path, check=True,
-                   capture_output=True, timeout=60)
+def test_ngspice_wrs2p(case_path, ngspice):
+    ngspice("sp.cir", SP_DECK, timeout=60)
     sample = read_touchstone(case_path / "sp.s2p")
     f = sample.f
     assert f[0] == pytest.approx(0.1e9) and f[-1] == pytest.approx(6e9)

@@ -1,7 +1,5 @@
 """Fundamental phasors and balance figures on tones of known gain and phase."""
 
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -170,12 +168,8 @@ write rc.raw v(in) v(out)
 """
 
 
-def test_ngspice_low_pass(case_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (case_path / "rc.cir").write_text(LOW_PASS_DECK)
-    subprocess.run(["ngspice", "-b", "rc.cir"], cwd=case_path, check=True,
-                   capture_output=True, timeout=60)
+def test_ngspice_low_pass(case_path, ngspice):
+    ngspice("rc.cir", LOW_PASS_DECK, timeout=60)
     data = read_raw(case_path / "rc.raw")
     start, stop = last_periods(data.axis, FREQUENCY)
     source = phasor(data.axis, data.vector("in"), FREQUENCY, start, stop)
