@@ -1,4 +1,6 @@
 // Self-checking testbench for mode_logic
+// mode_logic holds no state, so in place of a reset test every unknown
+// output counts as a failure.
 `timescale 1ns / 1ps
 
 module mode_logic_tb;

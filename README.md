@@ -31,7 +31,7 @@ to extracted transistors.
 
 <!-- results start -->
 <!-- written by scripts/results_table.py; do not edit by hand -->
-Figures from x. Mismatch columns give the worst of the samples.
+Figures from `bash .ci/run` (make check) on a clean clone of commit 250c5d1, 2026-12-24. Mismatch columns give the worst of the samples.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | mismatch | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
