@@ -14,8 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from overt_balun import p1db_post  # noqa: E402
-from overt_balun.raw import read_raw  # noqa: E402
+from overt_balun import p1db_post, sp_post  # noqa: E402
 from overt_balun.tones import balance  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -24,11 +23,10 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 def gain_and_match(runs, label, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner in CORNERS:
-        data = read_raw(runs / "sp" / corner / "sp_forward.raw")
-        frequency = data.axis.real / 1e9
-        emf = data.vector("v(emf)")
-        source = data.vector("v(src)")
-        gain = (data.vector("v(rf_outp)") - data.vector("v(rf_outn)")) / (emf / 2)
+        frequency, forward = sp_post.excitation(runs / "sp" / corner / "sp_forward.raw")
+        frequency = frequency / 1e9
+        emf, source = forward["emf"], forward["v1"]
+        gain = forward["v2"] / (emf / 2)
         impedance = source / ((emf - source) / 50)
         top.plot(frequency, 20 * np.log10(np.abs(gain)), label=corner)
         bottom.plot(frequency, 20 * np.log10(np.abs((impedance - 50) / (impedance + 50))), label=corner)

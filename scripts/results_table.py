@@ -20,7 +20,8 @@ def limits():
     found = {}
     for row in rows:
         bound = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "≥"), ("max", "≤")) if key in row)
-        found[row["name"]] = (bound, row.get("unit", ""), row.get("stretch", False))
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        found[row["name"]] = (label, bound, row.get("unit", ""), "max" in row)
     return found
 
 
@@ -38,9 +39,8 @@ def table(values_csv, run):
     lines = [f"Figures from {run}. Mismatch columns give the worst of the samples.", "",
              "| Row | Limit | " + " | ".join(CORNERS) + " | mismatch | Unit | Netlist |",
              "|---|---|" + "---|" * (len(CORNERS) + 1) + "---|---|"]
-    for name, (bound, unit, stretch) in limits().items():
+    for name, (label, bound, unit, upper) in limits().items():
         if name not in values:
-            label = name + (" (stretch)" if stretch else "")
             lines.append(f"| {label} | {bound} | " + " | ".join([""] * (len(CORNERS) + 1)) + f" | {unit} | not measured, see signoff/pending |")
             continue
         base = re.sub(r"_mismatch$", "", name)
@@ -51,9 +51,8 @@ def table(values_csv, run):
             found = values[name].get(corner)
             cells.append(f"{found[0]:.4g}" if found else "")
         other = values.get(f"{name}_mismatch", {}).get("mismatch") or values[name].get("mismatch")
-        worst = (max(other) if "≤" in bound else min(other)) if other else None
+        worst = (max(other) if upper else min(other)) if other else None
         cells.append(f"{worst:.4g}" if worst is not None else "")
-        label = name + (" (stretch)" if stretch else "")
         lines.append(f"| {label} | {bound} | " + " | ".join(cells) + f" | {unit} | {', '.join(sorted(NETLISTS.get(word, word) for word in netlists[name]))} |")
     return "\n".join(lines)
 
