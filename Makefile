@@ -11,12 +11,12 @@ export OPENBLAS_NUM_THREADS := 1
 
 all: logic characterise
 
-# mode_logic from RTL to a SPICE netlist of kit cells
+# mode_logic from RTL through the flow to routed kit cells, and a SPICE netlist of them
 logic: build/mode_logic.spice
 
-build/mode_logic.spice: rtl/mode_logic.sv flow/synth_mode_logic.tcl scripts/spice_from_yosys.py
-	mkdir -p build
-	TMPDIR=/tmp yosys -q -l build/mode_logic_synth.log -c flow/synth_mode_logic.tcl
+build/mode_logic.spice: rtl/mode_logic.sv flow/run_flow.sh flow/config.mk flow/mode_logic.sdc \
+		flow/final_report.tcl scripts/spice_from_yosys.py
+	sh flow/run_flow.sh
 	$(PYTHON) scripts/spice_from_yosys.py build/mode_logic.json \
 		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 		--ports EN,TEST_EN,BIAS_EN,BIAS_EN_B,DET_EN,DET_EN_B,SEL_DET,SEL_DET_B,SEL_MON,SEL_MON_B,VDD,VSS \

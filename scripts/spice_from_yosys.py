@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write a mapped Yosys JSON netlist as a SPICE subcircuit of kit cells."""
+"""Write a mapped or routed netlist, read into Yosys JSON, as a SPICE subcircuit of kit cells."""
 
 import argparse
 import json
@@ -20,8 +20,12 @@ def kit_port_orders(spice_path):
 
 
 def instance_name(cell_name):
-    # "$flatten\bias_en_gate.$abc$143$..." becomes "bias_en_gate"
+    # "$flatten\bias_en_gate.$abc$143$..." and the routed "bias_en_gate/_0_"
+    # both become "bias_en_gate"
     match = re.match(r"\$flatten\\([A-Za-z0-9_]+)\.", cell_name)
+    if match:
+        return match.group(1)
+    match = re.match(r"([A-Za-z0-9_]+)/[^/]+$", cell_name)
     if match:
         return match.group(1)
     return re.sub(r"[^A-Za-z0-9_]", "_", cell_name.lstrip("\\$"))
@@ -59,9 +63,10 @@ def main():
         sys.exit(f"port list does not match the module: missing {sorted(missing)}, "
                  f"not in the module {sorted(extra)}")
 
-    lines = [f"* {args.top}, kit cells written from the Yosys netlist",
+    lines = [f"* {args.top}, kit cells written from {args.json_netlist}",
              "", f".subckt {args.top} {' '.join(ports)}"]
     drivers = {}
+    used = set()
     for cell_name, cell in sorted(module["cells"].items(), key=lambda item: instance_name(item[0])):
         kind = cell["type"]
         if kind not in orders:
@@ -77,15 +82,25 @@ def main():
             pins.append(names[bits[0]])
             if cell["port_directions"][pin] == "output":
                 drivers.setdefault(bits[0], []).append(cell_name)
-        lines.append(f"X{instance_name(cell_name)} {' '.join(pins)} {kind}")
+        name = instance_name(cell_name)
+        index = 1
+        while name in used:
+            name = f"{instance_name(cell_name)}_{index}"
+            index += 1
+        used.add(name)
+        lines.append(f"X{name} {' '.join(pins)} {kind}")
 
     # every output its own cell
+    driver_cells = []
     for name, port in module["ports"].items():
         if port["direction"] != "output":
             continue
         cells = drivers.get(port["bits"][0], [])
         if len(cells) != 1:
             sys.exit(f"output {name} has {len(cells)} drivers")
+        driver_cells += cells
+    if len(set(driver_cells)) != len(driver_cells):
+        sys.exit("one cell drives two outputs")
     driven = [bit for port in module["ports"].values() if port["direction"] == "output"
               for bit in port["bits"]]
     if len(set(driven)) != len(driven):
