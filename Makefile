@@ -7,7 +7,7 @@ BENCHES := sp noise p1db detector test_mode power function startup bias_loop
 export PYTHONPATH := $(CURDIR)/python
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all logic gds characterise check unit logic-bench signoff schematic tables calibrate plots results clean crossings
+.PHONY: all logic gds characterise check unit logic-bench signoff schematic tables calibrate plots results clean crossings model-records
 
 all: logic characterise
 
@@ -73,6 +73,11 @@ results:
 
 clean:
 	rm -rf build
+
+# the model's long records, from the model bench's runs (build/model_records/)
+MODEL_RUNS ?= $(wildcard build/signoff/overt_balun/spec/model/*)
+model-records:
+	$(PYTHON) -m model.records --run $(MODEL_RUNS)
 
 # each block's shortest bench at the crossings that the sign-off corners leave out (build/crossings/)
 crossings: logic gds

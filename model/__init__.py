@@ -1,0 +1,1 @@
+"""Behavioural model of overt_balun: the plan's equations with parameters from block simulations."""

@@ -1,0 +1,225 @@
+"""The model bench's decks: block parameters on the schematic, transistor gain on the extraction."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from . import netlist
+from .errors import SimulationError
+
+F0_TEXT = "1.227g"
+LEVELS_DBM = (-40, -30, -26, -23)
+TRANSCAPACITANCES = tuple(f"c{x}{y}" for x in "gdsb" for y in "gdsb")
+DEVICE_QUANTITIES = ("gm", "gmbs", "gds", "cgso", "cgdo", "cgbo", "capbd", "capbs", "nrs", "nrd",
+                     "id") + TRANSCAPACITANCES
+
+# model device suffix, netlist file, subcircuit (None at top level), instance, path in the deck
+DEVICES = (
+    ("1", netlist.CORE, "lna_core", "XM1", "xdut.xcore.xm1"),
+    ("2", netlist.CORE, "lna_core", "XM2", "xdut.xcore.xm2"),
+    ("3", netlist.CORE, "lna_core", "XM3", "xdut.xcore.xm3"),
+    ("4", netlist.CORE, "lna_core", "XM4", "xdut.xcore.xm4"),
+    ("_mixp", netlist.SURROUNDINGS, None, "XMIXER_P", "xmixer_p"),
+    ("_mixn", netlist.SURROUNDINGS, None, "XMIXER_N", "xmixer_n"),
+)
+
+
+def device_probes():
+    """ngspice's name of each device's BSIM4 instance, from the kit model that the netlist gives it."""
+    probes = {}
+    for suffix, path, cell, instance, deck_path in DEVICES:
+        lines = netlist.logical_lines(path.read_text())
+        if cell:
+            lines = netlist.subckt(lines, cell, path)
+        line = next((line for line in lines if line.split()[0].upper() == instance), None)
+        if line is None:
+            raise SimulationError(f"{path}: no device {instance}")
+        model = [word for word in line.split()[1:] if "=" not in word][-1]
+        probes[suffix] = f"m.{deck_path}.m{model}".lower()
+    return probes
+
+
+def vector_name(suffix, quantity):
+    return f"op{suffix}_{quantity}".lower()
+
+
+def passive_name(passive):
+    return passive.symbol.lower()
+
+
+def parameter_deck(header, kit_cells):
+    """Operating points, passives alone, the two noise runs and the amplitude sweep, on the schematic macro."""
+    passives = netlist.core_passives() + netlist.surrounding_passives()
+    probes = device_probes()
+
+    lines = [
+        "* model parameters on the schematic macro",
+        f".include {header}",
+        f".include {kit_cells}",
+        f".include {netlist.FIXTURE}",
+        "",
+        f"Vrf emf 0 dc 0 ac 1 sin(0 1m {F0_TEXT})",
+        "Vsupply vdd_src 0 {vdd}",
+        "Ven en_drive 0 {vdd}",
+        "Vtest test_drive 0 0",
+        "",
+        "* each passive alone at its netlist size, driven at one end",
+    ]
+    for passive in passives:
+        name = passive_name(passive)
+        body = " 0" if passive.kind == "res" else ""
+        lines.append(f"Vt_{name} t_{name} 0 dc 0 ac 1")
+        lines.append(f"Xt_{name} t_{name} 0{body} {passive.model} w={passive.w:g} l={passive.l:g}")
+
+    lines += [
+        "",
+        "* record clock of the p1db bench, one breakpoint every fortieth of a period",
+        f".param f0={F0_TEXT} period={{1/f0}} record_start=140n record_stop=160n",
+        ".csparam record_start={record_start} record_stop={record_stop}",
+        "Vstep step 0 pulse(0 1 {record_start} {period/40} {period/40} {period/40} {3*period/40})",
+        "Rstep step 0 1k",
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "* operating points",
+        "op",
+    ]
+    names = []
+    for suffix, probe in probes.items():
+        for quantity in DEVICE_QUANTITIES:
+            name = vector_name(suffix, quantity)
+            lines.append(f"let {name} = @{probe}[{quantity}]")
+            names.append(name)
+    lines += [f"print {name}" for name in names]
+    lines.append("* diffusion sheet resistance of each device's model bin, for its drain and source resistors")
+    for suffix, probe in probes.items():
+        lines += [f"echo sheet_resistance_of {suffix}", f"showmod {probe} : rsh"]
+
+    lines += ["", "* passives at f0", f"ac lin 1 {F0_TEXT} {F0_TEXT}"]
+    for passive in passives:
+        name = passive_name(passive)
+        lines.append(f"let yt_{name}_re = real(-i(vt_{name}))")
+        lines.append(f"let yt_{name}_im = imag(-i(vt_{name}))")
+        lines.append(f"print yt_{name}_re yt_{name}_im")
+
+    lines += [
+        "",
+        "* stage one's noise at X, then both stages' at the output, device by device",
+        f"noise v(xdut.x) vrf lin 1 {F0_TEXT} {F0_TEXT} 1",
+        "write noise_x.raw",
+        f"noise v(rf_outp,rf_outn) vrf lin 1 {F0_TEXT} {F0_TEXT} 1",
+        "write noise_out.raw",
+        "",
+        "* amplitude sweep, each level settled as in the p1db bench",
+        "set wr_singlescale",
+        "save v(emf) v(xdut.x) v(rf_outp) v(rf_outn)",
+        f"foreach level {' '.join(str(level) for level in LEVELS_DBM)}",
+        "  let amplitude = sqrt(8*50*1e-3*10^($level/10))",
+        f"  alter @vrf[sin] = [ 0 $&amplitude {F0_TEXT} ]",
+        "  tran 1n $&record_stop $&record_start",
+        "  write compression_{$level}.raw v(emf) v(xdut.x) v(rf_outp) v(rf_outn)",
+        "  destroy all",
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", passives, probes
+
+
+def gain_deck(header, cells, kit_cells):
+    """The whole macro with the extracted lna_core, driven as in the sp bench."""
+    lines = [
+        "* transistor gain and balance of the macro on the extracted lna_core",
+        f".include {header}",
+        f".include {cells}",
+        f".include {kit_cells}",
+        f".include {netlist.INDUCTORS}",
+        netlist.top_level(),
+        f".include {netlist.SURROUNDINGS}",
+        netlist.fixture_body(),
+        "* EMF of 2 V, so half the EMF is 1 V",
+        "Vrf emf 0 dc 0 ac 2",
+        "Vsupply vdd_src 0 {vdd}",
+        "Ven en_drive 0 {vdd}",
+        "Vtest test_drive 0 0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"ac lin 1 {F0_TEXT} {F0_TEXT}",
+        "let gain_db = db(v(rf_outp) - v(rf_outn))",
+        "let imbalance_db = abs(db(v(rf_outp)/v(rf_outn)))",
+        "let phase_error_deg = abs(180 - abs(180/pi*cph(v(rf_outp)/v(rf_outn))))",
+        "print gain_db imbalance_db phase_error_deg",
+        "ac lin 21 1.217g 1.237g",
+        "let zin = v(src)/((v(emf) - v(src))/50)",
+        "let s11_db = vecmax(db((zin - 50)/(zin + 50)))",
+        "print s11_db",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+FAILURE = re.compile(r"^\s*error\b|simulation interrupted|timestep too small|transient op|"
+                     r"singular matrix|no simulations run|cannot find|could not find", re.I | re.M)
+PRINTED = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|nan|-?inf)\s*$",
+                     re.I | re.M)
+
+
+def run_ngspice(folder, deck_name, text):
+    """Run a deck in batch mode and return its log, or raise with the log's failing lines."""
+    folder = Path(folder)
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    errors = deck.with_suffix(".err")
+    # stderr apart, because its notes would split printed lines
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=error_stream)
+    output = log.read_text(errors="replace")
+    both = output + "\n" + errors.read_text(errors="replace")
+    failing = [line.strip() for line in both.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or failing:
+        detail = "; ".join(failing[:5]) or f"exit status {result.returncode}"
+        raise SimulationError(f"{deck}: ngspice failed ({detail}), see {log} and {errors}")
+    return output
+
+
+def sheet_resistances(output, suffixes, source):
+    """rsh from the showmod listing that follows each device's marker line."""
+    values, current = {}, None
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "sheet_resistance_of":
+            current = words[1]
+        elif current is not None and len(words) == 2 and words[0] == "rsh":
+            try:
+                values[current] = float(words[1])
+            except ValueError:
+                raise SimulationError(f"{source}: rsh of device {current} reads {words[1]!r}") from None
+            current = None
+    missing = [suffix for suffix in suffixes if suffix not in values]
+    if missing:
+        raise SimulationError(f"{source}: no rsh listed for device {', '.join(missing)}")
+    return values
+
+
+def printed_values(output, names, source):
+    """The last value printed under each name; a missing or non-finite one raises."""
+    found = {}
+    for match in PRINTED.finditer(output):
+        found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"{source}: ngspice printed no {', '.join(missing[:8])}"
+                              + (f" and {len(missing) - 8} more" if len(missing) > 8 else ""))
+    values = {name: found[name.lower()] for name in names}
+    bad = [name for name, value in values.items() if value != value or abs(value) == float("inf")]
+    if bad:
+        raise SimulationError(f"{source}: ngspice printed non-finite {', '.join(bad)}")
+    return values
