@@ -76,8 +76,9 @@ clean:
 
 # the model's long records, from the model bench's runs (build/model_records/)
 MODEL_RUNS ?= $(wildcard build/signoff/overt_balun/spec/model/*)
+DETECTOR_RUNS ?= $(wildcard build/signoff/overt_balun/spec/detector/*)
 model-records:
-	$(PYTHON) -m model.records --run $(MODEL_RUNS)
+	$(PYTHON) -m model.records --run $(MODEL_RUNS) --detector-runs $(DETECTOR_RUNS)
 
 # each block's shortest bench at the crossings that the sign-off corners leave out (build/crossings/)
 crossings: logic gds

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -54,16 +55,62 @@ def records(folder, out, det_k):
     return corner, target
 
 
+def bench_delta_mv(folder):
+    """The detector bench's fall of ATEST from -45 to -35 dBm, the last delta_mv that its log printed."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise ModelError(f"{log} is missing")
+    found = [line.split("=", 1)[1] for line in log.read_text().splitlines()
+             if line.split("=", 1)[0].strip() == "delta_mv"]
+    if not found:
+        raise ModelError(f"{log} printed no delta_mv")
+    return float(found[-1])
+
+
+def detector_check(records_folder, bench_folder):
+    """The model's fall between the detector bench's two levels, against that bench's reading."""
+    falls = {}
+    with open(Path(records_folder) / "detector.csv") as stream:
+        for row in csv.DictReader(stream):
+            falls[float(row["input_dbm"])] = float(row["atest_fall_mv"])
+    if -45.0 not in falls or -35.0 not in falls:
+        raise ModelError(f"{records_folder}: the detector record lacks -45 or -35 dBm")
+    model_mv = falls[-35.0] - falls[-45.0]
+    bench_mv = bench_delta_mv(bench_folder)
+    return model_mv, bench_mv, 10 * math.log10(model_mv / bench_mv)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Long records of the behavioural model")
     parser.add_argument("--run", nargs="+", required=True, help="model bench run folders, one a corner")
     parser.add_argument("--out", default=str(netlist.ROOT / "build" / "model_records"))
+    parser.add_argument("--detector-runs", nargs="*", default=[],
+                        help="detector bench run folders, one a corner, named by the corner")
     args = parser.parse_args()
     try:
         det_k = netlist.detector_constant()
+        written = {}
         for folder in args.run:
             corner, target = records(folder, args.out, det_k)
+            written[corner] = target
             print(f"{corner}: {target}")
+
+        # the square-law record against the detector bench's two readings
+        checks = []
+        for folder in args.detector_runs:
+            corner = Path(folder).name
+            if corner not in written:
+                raise ModelError(f"{folder}: no model run of corner {corner} was given")
+            model_mv, bench_mv, error_db = detector_check(written[corner], folder)
+            checks.append((corner, model_mv, bench_mv, error_db))
+            print(f"{corner}: detector fall from -45 to -35 dBm, model {model_mv:.3f} mV, "
+                  f"bench {bench_mv:.3f} mV, {error_db:+.2f} dB")
+        if checks:
+            with open(Path(args.out) / "detector_check.csv", "w", newline="") as stream:
+                writer = csv.writer(stream)
+                writer.writerow(["corner", "model_mv", "bench_mv", "error_db"])
+                for corner, model_mv, bench_mv, error_db in checks:
+                    writer.writerow([corner, f"{model_mv:.4g}", f"{bench_mv:.4g}", f"{error_db:.3f}"])
     except (ModelError, OSError) as error:
         sys.exit(f"model records: {error}")
 
