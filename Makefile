@@ -64,8 +64,11 @@ schematic: logic
 # plots and the README's results tables, from the last sign-off and schematic runs
 RUN ?= the last sign-off run
 SCHEMATIC_RUN ?= the last make schematic
+CURVES_RUN ?= the last make curves
+MODEL_RUN ?= the last model records
 plots: gds
-	$(PYTHON) scripts/plots.py --label "lna_core extracted, $(RUN)"
+	$(PYTHON) scripts/plots.py --signoff-run "lna_core extracted, $(RUN)" \
+		--curves-run "lna_core extracted, $(CURVES_RUN)" --model-run "$(MODEL_RUN)"
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png --label "$(RUN)"
 
 results:
@@ -83,3 +86,8 @@ model-records:
 # each block's shortest bench at the crossings that the sign-off corners leave out (build/crossings/)
 crossings: logic gds
 	$(PYTHON) scripts/crossings.py
+
+# the datasheet's own sweeps at the sign-off corners, outside CI (build/curves/, about 22 minutes)
+.PHONY: curves
+curves: logic gds
+	$(PYTHON) scripts/curves.py

@@ -242,13 +242,32 @@ mode_logic and the function bench
 
 Equal outputs merged in synthesis
    ``read_slang`` flattens by default and ABC merges equal functions, so
-   DET_EN and SEL_DET came out on one net. The flow keeps the hierarchy
-   through mapping, sets ``keep`` on the cells and runs no ``opt_merge``
-   after flattening.
+   DET_EN and SEL_DET came out on one net. The first synthesis script kept
+   the hierarchy through mapping and ran no ``opt_merge`` after flattening.
+   In the OpenROAD flow ``SYNTH_HIERARCHICAL = 1`` keeps each output gate a
+   module of its own, and ``scripts/spice_from_yosys.py`` now fails if one
+   cell drives two outputs.
 
 Port order of the written netlist
    Yosys' ``write_spice`` writes Liberty pin order with no power pins, so a
    short script writes the subcircuit in the kit's SPICE port order.
+
+Die of 40 by 40 um would not take the power grid
+   The platform's met5 straps need a core about 29 um tall (PDN-0185), so
+   the die is 50 by 50 um for ten cells. The flow itself runs in about 20 s
+   of the 50 s that ``make logic`` takes.
+
+Two buffers added by the flow
+   nor2_2 and nor2b_2 may drive at most 86 fF at the slow corner, below the
+   100 fF that the SDC puts on every output. repair_design buffered
+   BIAS_EN_B, whose real load on the two start-up pfets is about 75 fF, and
+   SEL_MON, whose real load is about 20 fF. The buffers are kept, because
+   the routed netlist is what every whole-circuit bench simulates.
+
+ORFS keeps old stages
+   The flow reruns a stage only when its inputs change, and the design
+   configuration is not one of them, so ``flow/run_flow.sh`` starts from an
+   empty work folder each time.
 
 RF sine aliased in the function bench
    With no TMAX a SIN source sets no breakpoints, and ngspice stepped over
@@ -261,6 +280,54 @@ Transmission gates weak at mid-rail at ss and -40 C
    Both halves of a gate are near threshold at 0.9 V. The IBIAS_MON path
    drops 0.15 V at 8.8 uA, which gm_bias tolerates, so the gates are sized
    10/20 um and not larger.
+
+Behavioural model
+-----------------
+
+The model (``model/``) solves each stage as a small nodal network at one
+frequency, with every element a named parameter. Device operating points
+come from a deck on the schematic macro at the run's corner, the resistors
+and MIM capacitors from the kit's models at their netlist sizes (each placed
+alone in the same deck), the inductors from their L and Q, and the wire
+capacitance at the core's nets from the extraction. The gain it is compared
+with is simulated on the extracted macro in the same bench. The whole bench
+takes about 40 s a corner.
+
+Model read 0.7 dB high with plain device capacitances
+   The first model took Cgs, Cgd, Cdb and Csb as symmetric capacitances and
+   M2's gate as AC ground. M2's gate moves by about 5% of V(X) on its 2 pF
+   bypass, and the pair loses about 3% of its gm in its diffusion
+   resistance. The devices now carry BSIM4's whole transcapacitance matrix
+   (ngspice's ``cgg`` to ``cbb``), the overlaps, the junctions and their
+   drain and source resistances, and vb2 is a node of stage one.
+
+G1 from the input network
+   At tt the model's G1 is 71.8 mS, the plan's 2 Rin / abs(Rs + Zin) times
+   1/(w0 Ls) gives 75.3 mS, and 1/(w0 Ls) alone 92.7 mS. The shortcut is
+   1.6 to 3.2 dB off over the corners, more than the agreement allows.
+
+Decks run by hand read another operating point
+   signoff runs ngspice with ``ngbehavior=hsa``. A deck run by hand without
+   it read a stack of 3.32 mA at tt instead of 3.49 mA. The model bench's
+   own decks run under signoff and inherit the setting, and
+   ``scripts/gmid.py`` sets it for the gm/ID tables.
+
+Model noise and compression
+   The model's noise comes from a ``.noise`` run on the schematic, grouped
+   per stage, so its NF reads 0.1 to 0.2 dB below the extracted core's
+   (2.51 against 2.58 dB at tt). A cubic has no AM-PM, so the model's input
+   sweep has a flat phase, and its gain is held at the cubic's peak above
+   about -10 dBm rather than turning over.
+
+The model's planted fault
+   ``tests/faults/cb_not_drawn.patch`` types C_B with a side of 6.3 um in the
+   netlist and leaves the layout as drawn, as happens when a schematic edit
+   never reaches the layout. The model, which reads C_B from the netlist,
+   predicts a gain near 9 dB, the extracted macro still reads 25.8 dB, and
+   model_agreement fails by 16.8 dB at ss_hot (``signoff sim ... model`` on a
+   patched copy at commit 2131861). On the same copy, ``signoff extract``
+   of the lna_core configuration stops on the LVS mismatch of XCB's area.
+   The fault entry reruns the model row alone.
 
 Benches
 -------

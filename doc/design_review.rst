@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work, and its later sections again
 once the first cut was built. Each row below is a failing case worked through
 the plan, the fix that the design carries, and the bench or test that covers
-it. Rows whose part is not built yet say so, and the part is on
-signoff/pending.
+it.
 
 Faults in the plan
 ------------------
@@ -124,13 +123,19 @@ The numbers follow on from the first round.
      - Device parameters come from an operating-point deck on the
        schematic lna_core, node capacitances from the extraction, and no
        ratio of the compared figure feeds the model.
-     - Not built yet. The model and its bench are on signoff/pending.
+     - The model bench (``model/``) at every corner, whose parameter deck
+       runs on the schematic macro and whose gain deck on the extracted
+       one. ``tests/test_model.py`` checks a matched and a mismatched first
+       stage with known G1 and S11, the balance equation with the sides
+       swapped, Friis and the IIP3 cascade with known answers.
    * - 11
      - The first stage's transconductance taken as 1/(w0 Ls) is exact only
        at a perfect match, and is off by up to 1.9 dB at an S11 of -14 dB.
      - medium
      - The model computes it from the whole input network.
-     - Not built yet, with the model.
+     - model_agreement at every corner. At tt the model's G1 is 71.8 mS
+       against 92.7 mS from 1/(w0 Ls), and the shortcut is 1.6 to 3.2 dB
+       off over the corners.
    * - 12
      - The planned layout fault, RL_N drawn at RL_P's length, is caught by
        LVS, which compares each resistor's width and length, so it tests
@@ -183,7 +188,8 @@ The numbers follow on from the first round.
        waveform.
      - low
      - The datasheet's make target runs its own sweeps outside CI.
-     - Not built yet, with the datasheet.
+     - ``make curves`` runs the NF, detector and start-up sweeps outside
+       CI, and ``make plots`` draws them with the run named on each figure.
 
 A case from the first cut's configuration
 -----------------------------------------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the results tables of README.md from the sign-off runs' spec/values.csv."""
+"""Write the results tables of README.md and the datasheet from the sign-off runs."""
 
 import argparse
 import csv
@@ -38,9 +38,13 @@ def read_values(path):
     return values, netlists
 
 
-def netlist_words(words, drawn, schematic):
+def netlist_words(row, words, drawn, schematic):
+    if row.startswith("flow_"):
+        return "mode_logic routed by the OpenROAD flow"
     if words == {"configured"}:
-        return "RTL and cells in Icarus"
+        return "RTL, mapped and routed cells in Icarus"
+    if row.startswith("model_"):
+        return "the model, against the macro with lna_core extracted"
     if schematic or not drawn:
         return "every block schematic"
     return f"{', '.join(drawn)} extracted, the rest schematic"
@@ -68,8 +72,63 @@ def table(name, values_csv, caption, schematic=False):
         worst = (max(other) if upper else min(other)) if other else None
         cells.append(f"{worst:.4g}" if worst is not None else "")
         lines.append(f"| {label} | {bound} | " + " | ".join(cells)
-                     + f" | {unit} | {netlist_words(netlists[row], drawn, schematic)} |")
+                     + f" | {unit} | {netlist_words(row, netlists[row], drawn, schematic)} |")
     return "\n".join(lines)
+
+
+# the model bench's figure beside each row that it predicts
+MODEL_FIGURES = {
+    "gain": "model_gain_db", "nf": "model_nf_db", "nf_typical": "model_nf_db", "s11": "model_s11_db",
+    "imbalance": "model_imbalance_db", "phase_error": "model_phase_error_deg", "ip1db": "model_ip1db_dbm",
+}
+DS_START, DS_END = ".. results start", ".. results end"
+
+
+def model_figures(model_runs):
+    """The model's printed figures at each corner, from the model bench's command logs."""
+    figures = defaultdict(dict)
+    for corner in CORNERS:
+        log = Path(model_runs) / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"{log} is missing; the datasheet table needs the model bench at every corner")
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if name.strip() in MODEL_FIGURES.values():
+                figures[corner][name.strip()] = float(value)
+    return figures
+
+
+def datasheet_table(models_csv, schematic_csv, model_runs, caption):
+    """Every row at every corner: extracted, schematic and model figures side by side."""
+    rows, drawn = configuration("overt_balun")
+    extracted, _ = read_values(models_csv)
+    schematic, _ = read_values(schematic_csv)
+    model = model_figures(model_runs)
+    lines = [caption, "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Unit"] + [f"     - {corner}" for corner in CORNERS]
+    for row, (label, bound, unit, _) in rows.items():
+        cells = []
+        for corner in CORNERS:
+            parts = []
+            for values in (extracted, schematic):
+                found = values.get(row, {}).get(corner)
+                parts.append(f"{found[0]:.4g}" if found else "-")
+            figure = MODEL_FIGURES.get(row)
+            if figure:
+                if figure not in model[corner]:
+                    raise SystemExit(f"the model bench printed no {figure} at {corner}")
+                parts.append(f"{model[corner][figure]:.4g}")
+            cells.append(" / ".join(parts) if any(part != "-" for part in parts) else "")
+        lines += [f"   * - {label}", f"     - {bound}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(lines)
+
+
+def write_between(path, start, end, body, note):
+    text = Path(path).read_text()
+    if start not in text or end not in text:
+        raise SystemExit(f"{path} has no results markers")
+    Path(path).write_text(text.split(start)[0] + start + "\n" + note + "\n" + body + "\n" + end
+                          + text.split(end)[1])
 
 
 def main():
@@ -79,8 +138,19 @@ def main():
     parser.add_argument("--models", default="build/signoff/overt_balun/spec/values.csv")
     parser.add_argument("--core", default="build/signoff/lna_core/spec/values.csv")
     parser.add_argument("--schematic", default="build/schematic/spec/values.csv")
+    parser.add_argument("--model-runs", default="build/signoff/overt_balun/spec/model")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
     arguments = parser.parse_args()
+
+    datasheet = datasheet_table(
+        arguments.models, arguments.schematic, arguments.model_runs,
+        f"Each cell gives the figure with lna_core extracted and the rest schematic ({arguments.run}), "
+        f"then on the schematics ({arguments.schematic_run}), then the model's, from the model bench "
+        f"of the same sign-off run. A dash is a figure that the run does not make.")
+    write_between(arguments.datasheet, DS_START, DS_END, "\n" + datasheet + "\n",
+                  "\n.. written by scripts/results_table.py; do not edit by hand")
+
     readme = Path(arguments.readme)
     text = readme.read_text()
     if START not in text or END not in text:

@@ -1,0 +1,32 @@
+* nf_sweep: noise figure of overt_balun from 1.0 to 1.45 GHz from .noise
+
+.include ../fixture.sp
+
+Vrf emf 0 dc 0 ac 1
+Vsupply vdd_src 0 {vdd}
+Ven en_drive 0 {vdd}
+Vtest test_drive 0 0
+
+.control
+set num_threads=1
+
+* f0 alone first, as the noise bench reads it
+noise v(rf_outp,rf_outn) vrf lin 1 1.227g 1.227g
+setplot noise1
+
+* the source resistor is noiseless, so F is one plus the input-referred noise over 4kT0*50
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+print nf_db
+
+* the band in 5 MHz steps
+* A one-point noise run makes no integrated-noise plot, so this spectrum is noise2.
+noise v(rf_outp,rf_outn) vrf lin 91 1.0g 1.45g
+setplot noise2
+let nf_sweep_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_band_min_db = vecmin(nf_sweep_db)
+let nf_band_max_db = vecmax(nf_sweep_db)
+print nf_band_min_db nf_band_max_db
+write nf_sweep.raw nf_sweep_db inoise_spectrum
+.endc
+
+.end
