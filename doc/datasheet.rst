@@ -1,11 +1,90 @@
 overt_balun datasheet
 =====================
 
-overt_balun amplifies a 1.227 GHz GPS L2 signal from a 50 ohm antenna feed
-and splits it into a balanced drive for the mixer. The results table in the
-README holds every measured figure, with the corner and the run that made
-it. This page gives the conditions behind those figures and how the test
-mode is used.
+overt_balun is a low-noise amplifier for the GPS L2 band at 1.227 GHz with an
+active balun, built as a hard macro on SKY130. It takes a single-ended 50 ohm
+antenna feed through an off-chip inductor Lg and drives the mixer's input
+pair differentially, with at least 18 dB of voltage gain from one 1.8 V
+supply and 3.5 mA. The balun stage is stacked on the first stage's cascode
+through the choke L1, so both stages share one branch current. A test mode
+lets a production tester read the gain as a DC voltage on one analog pin,
+with a CW source and a meter.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RF_IN
+     - input
+     - from the 50 ohm source through Lg (11.0 nH, Q 25, off-chip),
+       DC-blocked inside
+   * - RF_OUTP, RF_OUTN
+     - output
+     - AC-coupled balanced outputs, each into one gate of the mixer
+       driver's pair
+   * - EN
+     - input
+     - 1.8 V CMOS enable
+   * - TEST_EN
+     - input
+     - 1.8 V CMOS test select, held low in the application
+   * - ATEST
+     - analog output
+     - DET_OUT or IBIAS_MON, else high impedance
+   * - VDD
+     - supply
+     - 1.71 to 1.89 V
+   * - VSS
+     - ground
+     -
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - TEST_EN
+     - Mode
+     - Bias and amplifier
+     - Detector
+     - ATEST
+   * - 0
+     - 0
+     - off
+     - off
+     - off
+     - open
+   * - 1
+     - 0
+     - normal
+     - on
+     - off
+     - open
+   * - 1
+     - 1
+     - gain test
+     - on
+     - on
+     - DET_OUT
+   * - 0
+     - 1
+     - bias monitor
+     - on
+     - off
+     - IBIAS_MON
+
+EN alone switches the amplifier in the application. The enables are decoded
+by mode_logic, ten sky130_fd_sc_hd cells placed and routed by the kit's
+OpenROAD flow. The routed netlist is what every whole-circuit bench
+simulates. The branch current settles within 2% in at most 1.8 us after the
+supply ramp or EN (start-up row below).
 
 Operating conditions
 --------------------
@@ -76,7 +155,36 @@ built from two ``.ac`` excitations, so no port loads the outputs. The input
 mode.
 
 Every bench simulates lna_core from its layout, extracted with capacitance
-only, and the other blocks from their schematics.
+only, and the other blocks from their schematics, with mode_logic as its
+routed cells. The model's figures come from the behavioural model in
+``model/``, whose parameters are taken from block simulations at the same
+corner in the same run (the design notes say how).
+
+Performance
+-----------
+
+.. results start
+.. results end
+
+Curves
+------
+
+Each figure names the run that made its data on its face. Gain and S11,
+compression, and imbalance and phase error come from the sign-off run and
+the model bench's records. NF, the detector's transfer curve and the start-up
+come from ``make curves``, which runs sweeps of its own outside CI.
+
+.. image:: gain_s11.png
+
+.. image:: nf.png
+
+.. image:: balance.png
+
+.. image:: compression.png
+
+.. image:: detector.png
+
+.. image:: startup.png
 
 Test mode
 ---------

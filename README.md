@@ -24,8 +24,12 @@ gain as a DC voltage with a CW source and a meter.
 
 lna_core, the amplifier from C_B to C_out with its mirror, replica and
 enable devices, is drawn (`layout/lna_core.py`, 313 by 180 um). Lg is
-off-chip, and Ls and L1 stay lumped beside the core. gm_bias, rf_detector,
-test_mux and mode_logic are schematics.
+off-chip, and Ls and L1 stay lumped beside the core. gm_bias, rf_detector
+and test_mux are schematics. mode_logic is placed and routed by the kit's
+OpenROAD flow (`flow/`), and its routed cells are simulated as transistors
+in every whole-circuit bench. A behavioural model in Python (`model/`) takes
+its parameters from block simulations at each corner and is compared with
+the extracted macro's gain.
 
 ## Results
 
@@ -115,12 +119,15 @@ plan and what covers each.
 |---|---|
 | `make` | synthesises mode_logic, draws lna_core and runs every bench at the typical corner (`build/characterise/`) |
 | `make gds` | writes `build/gds/lna_core.gds` from the gdstk script in `layout/` |
+| `make logic` | runs mode_logic through the stock OpenROAD flow (`build/flow/`) and writes `build/mode_logic.spice` from the routed netlist |
 | `make check` | the unit tests, the logic testbench, then `signoff run` on `signoff/overt_balun.toml` and on `signoff/lna_core.toml`, each whole |
 | `make schematic` | every bench on the schematics, for the schematic table (`build/schematic/`) |
 | `make crossings` | each block's shortest bench at the crossings outside the sign-off corners (`build/crossings/table.md`) |
 | `make tables` | the gm/ID tables in `tables/`, from ngspice sweeps |
 | `make calibrate` | the detector's conversion constant in `bench/detector_constant.sp`, from the detector bench at tt |
-| `make plots RUN="..."` | the plots in `doc/`, from the last sign-off run, and the picture of the drawn core |
+| `make model-records` | the model's input sweep, band and detector records (`build/model_records/`), from the last sign-off run's model bench |
+| `make curves` | the datasheet's own sweeps outside CI: NF against frequency, the detector's transfer curve and the start-up (`build/curves/`) |
+| `make plots RUN="..."` | the plots in `doc/`, from the last sign-off run, `make curves` and the model's records, and the picture of the drawn core |
 | `make results RUN="..." SCHEMATIC_RUN="..."` | the README's results tables, from the last sign-off and schematic runs |
 
 `make check` is the test command that CI runs. It needs `signoff`, the
@@ -130,8 +137,9 @@ extraction in Magic on the drawn core. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, `signoff/pending`, which CI prints.
 
-Other tools: ngspice 45, Magic, Netgen and KLayout (through signoff), Yosys
-with `read_slang`, Icarus Verilog, Python 3.11 with numpy, scipy,
+Other tools: ngspice 45, Magic, Netgen and KLayout (through signoff),
+OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) and Yosys with
+`read_slang` for mode_logic, Icarus Verilog, Python 3.11 with numpy, scipy,
 scikit-rf, spicelib, gdstk, matplotlib and pytest (pinned in `.ci/run`), and
 KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. The
 kit is sky130A under `$PDK_ROOT`.
@@ -166,8 +174,9 @@ differential gain.
 |---|---|
 | `netlist/` | one SPICE subcircuit a block, and the top level `overt_balun.sp` |
 | `layout/` | the gdstk script that draws lna_core, with its device shapes |
-| `rtl/`, `flow/` | mode_logic and its synthesis to kit cells |
-| `bench/` | the ngspice decks, one a group of rows, and their shared fixture |
+| `rtl/`, `flow/` | mode_logic, and its OpenROAD flow script, configuration, SDC and flow bench |
+| `model/` | the behavioural model, its model bench and its long records |
+| `bench/` | the ngspice decks, one a group of rows, and their shared fixture; `bench/curves/` holds the datasheet's own sweeps |
 | `python/overt_balun/` | measurement code that reduces raw files and two-ports |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/` | unit tests, the logic testbench and the planted faults |
