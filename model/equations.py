@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from overt_balun.tones import Balance, wrap_degrees
+
 from .errors import ModelError
 from .network import GROUND, Network
 
@@ -233,18 +235,6 @@ def g1_plan(Zin_source, Rs, w, Ls):
 
 
 # balance
-
-@dataclass
-class Balance:
-    gain_db: float
-    imbalance_db: float
-    phase_error_deg: float
-    phase_deg: float
-
-
-def wrap_degrees(angle):
-    return (angle + 180.0) % 360.0 - 180.0
-
 
 def balance(V_p, V_n):
     """Gain of V_p - V_n (per half EMF), and the signed imbalance and phase error of V_p against V_n.

@@ -4,13 +4,14 @@
 import argparse
 import concurrent.futures
 import hashlib
-import json
 import re
 import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+from crossings import table_lines, toml_value
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/overt_balun.toml")
@@ -26,27 +27,6 @@ DECKS = [
 INPUTS = ["netlist", "bench", "build/mode_logic.spice", "build/gds"]
 
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(map(toml_value, value)) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise TypeError(f"no TOML form for {value!r}")
-
-
-def table_lines(header, entries):
-    lines = []
-    for entry in entries:
-        lines += ["", header] + [f"{key} = {toml_value(value)}" for key, value in entry.items()]
-    return lines
 
 
 def corners():
