@@ -142,14 +142,21 @@ def read_run(run, out, bench, crossing):
     return figures, verdicts, values, fault
 
 
-def inputs_digest():
-    """A hash of each input file, and of the configuration's part that the runs use."""
-    digests = {str(CONFIG): hashlib.sha256(config_text()[0].encode()).hexdigest()}
-    for name in INPUTS:
+def file_digests(names):
+    """A hash of each file under the named files and folders."""
+    digests = {}
+    for name in names:
         path = ROOT / name
         for file in sorted(path.rglob("*")) if path.is_dir() else [path]:
             if file.is_file() and "__pycache__" not in file.parts:
                 digests[str(file.relative_to(ROOT))] = hashlib.sha256(file.read_bytes()).hexdigest()
+    return digests
+
+
+def inputs_digest():
+    """A hash of each input file, and of the configuration's part that the runs use."""
+    digests = {str(CONFIG): hashlib.sha256(config_text()[0].encode()).hexdigest()}
+    digests.update(file_digests(INPUTS))
     return digests
 
 

@@ -11,7 +11,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from crossings import table_lines, toml_value
+from crossings import file_digests, revision, table_lines, toml_value
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/overt_balun.toml")
@@ -85,18 +85,8 @@ def read_run(run, data, bench, corner, raws):
 
 def inputs_digest(config):
     digests = {"config": hashlib.sha256(config.encode()).hexdigest()}
-    for name in INPUTS:
-        path = ROOT / name
-        for file in sorted(path.rglob("*")) if path.is_dir() else [path]:
-            if file.is_file() and "__pycache__" not in file.parts:
-                digests[str(file.relative_to(ROOT))] = hashlib.sha256(file.read_bytes()).hexdigest()
+    digests.update(file_digests(INPUTS))
     return digests
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return f"commit {head or 'unknown'}" + " with uncommitted changes" * bool(changed)
 
 
 def main():
