@@ -83,8 +83,8 @@ Modes
 EN alone switches the amplifier in the application. The enables are decoded
 by mode_logic, ten sky130_fd_sc_hd cells placed and routed by the kit's
 OpenROAD flow. The routed netlist is what every whole-circuit bench
-simulates. The branch current settles within 2% in at most 1.8 us after the
-supply ramp or EN (start-up row below).
+simulates. The branch current settles within 2% in at most 1.83 us after
+the supply ramp or EN (the startup row below).
 
 Operating conditions
 --------------------
@@ -164,15 +164,208 @@ Performance
 -----------
 
 .. results start
+
+.. written by scripts/results_table.py; do not edit by hand
+
+Each cell gives the figure with lna_core extracted and the rest schematic (bash .ci/run (make check) on a clean clone of commit 056cf84, 2026-12-24), then on the schematics (make schematic on the same clone, 2026-12-24), then the model's, from the model bench of the same sign-off run. Mismatch rows give the worst of their samples at tt. A dash is a figure that the run does not make.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gain
+     - ≥ 18
+     - dB
+     - 26.37 / 27.11 / 26.5
+     - 25.8 / 26.69 / 25.99
+     - 28.57 / 29.4 / 28.78
+     - 25.65 / 26.25 / 25.71
+   * - nf
+     - ≤ 5
+     - dB
+     - 2.583 / 2.416 / 2.506
+     - 3.941 / 3.633 / 3.78
+     - 2.025 / 1.877 / 1.936
+     - 1.806 / 1.724 / 1.787
+   * - nf_typical (stretch)
+     - ≤ 3.5
+     - dB
+     - 2.583 / 2.416 / 2.506
+     - 
+     - 
+     - 
+   * - s11
+     - ≤ -8
+     - dB
+     - -14.54 / -16.42 / -14.48
+     - -11.74 / -14.36 / -11.76
+     - -14.39 / -18.34 / -14.46
+     - -15.05 / -14.78 / -14.91
+   * - stability
+     - ≥ 1
+     - 
+     - 1.038 / 1.037
+     - 1.049 / 1.048
+     - 1.048 / 1.047
+     - 1.03 / 1.029
+   * - imbalance
+     - ≤ 1
+     - dB
+     - 0.03398 / 0.08016 / 0.0515
+     - 0.2676 / 0.2123 / 0.2428
+     - 0.09869 / 0.1474 / 0.1246
+     - 0.1657 / 0.2035 / 0.177
+   * - phase_error
+     - ≤ 8
+     - deg
+     - 0.6683 / 1.454 / 0.7689
+     - 3.37 / 2.322 / 3.238
+     - 2.797 / 1.934 / 2.628
+     - 3.556 / 4.147 / 3.601
+   * - imbalance_mismatch
+     - ≤ 1
+     - dB
+     - 0.2134 / 0.2244
+     - 
+     - 
+     - 
+   * - phase_error_mismatch
+     - ≤ 8
+     - deg
+     - 0.9648 / 1.6
+     - 
+     - 
+     - 
+   * - ip1db
+     - ≥ -28
+     - dBm
+     - -22.02 / -22.7 / -22.5
+     - -23.3 / -24.01 / -23.92
+     - -22.32 / -23.09 / -22.9
+     - -20.8 / -21.23 / -20.77
+   * - detector
+     - ≤ 3
+     - dB
+     - 0.008367 / 0.02537
+     - 0.5698 / 0.5457
+     - 0.7587 / 0.7985
+     - 0.1662 / 0.1967
+   * - test_shift
+     - ≤ 0.3
+     - dB
+     - 0.004212 / 0.003831
+     - 0.004563 / 0.003984
+     - 0.004839 / 0.004265
+     - 0.003983 / 0.003779
+   * - power
+     - ≤ 8
+     - mW
+     - 6.565 / 6.565
+     - 
+     - 
+     - 
+   * - function_typical
+     - ≥ 18
+     - dB
+     - 26.35 / 27.09
+     - 
+     - 
+     - 
+   * - function
+     - ≥ 18
+     - dB
+     - 26.35 / 27.09
+     - 25.78 / 26.67
+     - 28.55 / 29.38
+     - 25.63 / 26.23
+   * - startup
+     - ≤ 10
+     - us
+     - 1.318 / 1.317
+     - 1.521 / 1.497
+     - 1.833 / 1.839
+     - 1.398 / 1.307
+   * - model_agreement
+     - ≤ 1
+     - dB
+     - 0.1301 / -
+     - 0.1909 / -
+     - 0.2084 / -
+     - 0.0648 / -
+   * - model_iip3 (stretch)
+     - ≥ -18
+     - dBm
+     - -12.9 / -
+     - -14.32 / -
+     - -13.3 / -
+     - -11.17 / -
+   * - logic_bench
+     - ≤ 0
+     - 
+     - 0 / -
+     - 
+     - 
+     - 
+   * - flow_setup_slack
+     - ≥ 0
+     - ns
+     - 2.672 / -
+     - 
+     - 
+     - 
+   * - flow_hold_slack
+     - ≥ 0
+     - ns
+     - 0.2781 / -
+     - 
+     - 
+     - 
+   * - flow_violations
+     - ≤ 0
+     - 
+     - 0 / -
+     - 
+     - 
+     - 
+   * - function_modes
+     - ≤ 0
+     - 
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - bias_loop_phase_margin
+     - ≥ 45
+     - deg
+     - 76.71 / 76.71
+     - 70.61 / 70.61
+     - 91.06 / 91.06
+     - 82.78 / 82.78
+
 .. results end
 
 Curves
 ------
 
 Each figure names the run that made its data on its face. Gain and S11,
-compression, and imbalance and phase error come from the sign-off run and
-the model bench's records. NF, the detector's transfer curve and the start-up
-come from ``make curves``, which runs sweeps of its own outside CI.
+compression, and imbalance and phase error come from the sign-off run of
+``.ci/run`` on a clean clone of commit 056cf84 and from the model's records
+(``make model-records``) of that run. NF, the detector's transfer curve and
+the start-up come from ``make curves`` on the same clone, which runs sweeps
+of its own outside CI (22 minutes). The sign-off run's S-parameter sweep has
+40 points a decade, so the balance figure marks the simulated points and
+draws a spline between them.
+
+The model's detector record uses the conversion constant fixed at tt. Its
+fall from -45 to -35 dBm differs from the detector bench's by +0.08, +0.68,
+-0.61 and -0.14 dB at tt, ss_hot, ss_cold and ff_cold, which is the
+constant's own drift over the corners (the detector row above).
 
 .. image:: gain_s11.png
 
@@ -198,7 +391,37 @@ reads ATEST with a high-impedance meter. The gain in dB is
 
 where A is the peak source EMF at each level and k the conversion constant
 in ``bench/detector_constant.sp`` (volts of DET_OUT drop per square volt of
-differential output peak), which is fixed at the typical corner. With EN low
+differential output peak), which is fixed at the typical corner. The 6 dB
+turns the output peak per EMF peak into gain per half EMF.
+
+As an example, the detector bench of the sign-off run at tt (clean clone of
+commit 056cf84) read these values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - ATEST at -45 dBm
+     - 425.910 mV
+   * - ATEST at -35 dBm
+     - 419.586 mV
+   * - difference
+     - 6.324 mV
+   * - A(-45 dBm), EMF peak of 50 ohm at -45 dBm
+     - 3.557 mV
+   * - A(-35 dBm)
+     - 11.247 mV
+   * - A(-35)^2 - A(-45)^2
+     - 1.1384e-4 V^2
+   * - k
+     - 0.5138 V/V^2
+
+The ratio is 6.324e-3 / (0.5138 x 1.1384e-4) = 108.1, or 20.34 dB, and the
+reported gain is 26.36 dB. The gain simulated in ``.ac`` in the same run is
+26.37 dB.
+
+With EN low
 and TEST_EN high, ATEST carries IBIAS_MON, a 10 uA copy of the core's
 reference, to be read as a current into 0.9 V.
 
@@ -206,7 +429,12 @@ Layout
 ------
 
 lna_core is drawn as a hard macro of 313 by 180 um (0.056 mm2), most of it
-MIM capacitance. Ls, L1 and Lg are not part of the layout. The pins of the
+MIM capacitance. mode_logic is a block of 50 by 50 um from the OpenROAD flow,
+sized by the platform's power grid rather than by its ten cells. Its worst
+setup slack is 2.67 ns at the slow corner and its worst hold slack 0.28 ns
+at the fast corner, against a 10 ns virtual control clock with a 5% derate,
+with no routing, antenna or unrouted-net violation (``.ci/run`` on a clean
+clone of commit 056cf84). Ls, L1 and Lg are not part of the layout. The pins of the
 drawn core are:
 
 .. list-table::

@@ -324,10 +324,11 @@ The model's planted fault
    netlist and leaves the layout as drawn, as happens when a schematic edit
    never reaches the layout. The model, which reads C_B from the netlist,
    predicts a gain near 9 dB, the extracted macro still reads 25.8 dB, and
-   model_agreement fails by 16.8 dB at ss_hot (``signoff sim ... model`` on a
-   patched copy at commit 2131861). On the same copy, ``signoff extract``
-   of the lna_core configuration stops on the LVS mismatch of XCB's area.
-   The fault entry reruns the model row alone.
+   model_agreement fails by 16.3 to 17.4 dB at the four corners (the faults
+   check of ``.ci/run`` on a clean clone of commit 056cf84). On a patched
+   copy at commit 2131861, ``signoff extract`` of the lna_core configuration
+   stopped on the LVS mismatch of XCB's area. The fault entry reruns the
+   model row alone.
 
 Benches
 -------

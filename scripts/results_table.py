@@ -106,19 +106,26 @@ def datasheet_table(models_csv, schematic_csv, model_runs, caption):
     model = model_figures(model_runs)
     lines = [caption, "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Unit"] + [f"     - {corner}" for corner in CORNERS]
-    for row, (label, bound, unit, _) in rows.items():
+    for row, (label, bound, unit, upper) in rows.items():
         cells = []
         for corner in CORNERS:
             parts = []
             for values in (extracted, schematic):
                 found = values.get(row, {}).get(corner)
+                # a mismatch row gives the worst of its samples, under the corner that they ran at
+                if row.endswith("_mismatch") and corner == "tt":
+                    found = values.get(row, {}).get("mismatch")
+                    found = [max(found) if upper else min(found)] if found else None
                 parts.append(f"{found[0]:.4g}" if found else "-")
+            if parts == ["-", "-"]:
+                cells.append("")
+                continue
             figure = MODEL_FIGURES.get(row)
             if figure:
                 if figure not in model[corner]:
                     raise SystemExit(f"the model bench printed no {figure} at {corner}")
                 parts.append(f"{model[corner][figure]:.4g}")
-            cells.append(" / ".join(parts) if any(part != "-" for part in parts) else "")
+            cells.append(" / ".join(parts))
         lines += [f"   * - {label}", f"     - {bound}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(lines)
 
@@ -147,7 +154,8 @@ def main():
         arguments.models, arguments.schematic, arguments.model_runs,
         f"Each cell gives the figure with lna_core extracted and the rest schematic ({arguments.run}), "
         f"then on the schematics ({arguments.schematic_run}), then the model's, from the model bench "
-        f"of the same sign-off run. A dash is a figure that the run does not make.")
+        f"of the same sign-off run. Mismatch rows give the worst of their samples at tt. A dash is a figure "
+        f"that the run does not make.")
     write_between(arguments.datasheet, DS_START, DS_END, "\n" + datasheet + "\n",
                   "\n.. written by scripts/results_table.py; do not edit by hand")
 

@@ -37,11 +37,16 @@ Every bench simulates lna_core from its layout, extracted with capacitance
 only, and the other blocks from their schematics. signoff labels such rows
 "schematic" because some blocks are, so the tables below say which blocks
 were extracted. The schematic figures come from `make schematic`, where
-lna_core is its netlist without wire estimates.
+lna_core is its netlist without wire estimates. The model's rows compare the
+behavioural model with the macro's gain simulated in the same bench, and its
+other figures stand beside the transistors' in the datasheet. The flow's rows
+are the worst slack over the flow's slow and fast corners with a 5% derate,
+and the routing, antenna and unrouted-net count, from the OpenROAD flow that
+`make logic` runs.
 
 <!-- results start -->
 <!-- written by scripts/results_table.py; do not edit by hand -->
-Whole macro, from `bash .ci/run` (make check) on a clean clone of commit a5d6bad, 2026-12-24. Mismatch columns give the worst of the samples.
+Whole macro, from bash .ci/run (make check) on a clean clone of commit 056cf84, 2026-12-24. Mismatch columns give the worst of the samples.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | mismatch | Unit | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -50,31 +55,31 @@ Whole macro, from `bash .ci/run` (make check) on a clean clone of commit a5d6bad
 | nf_typical (stretch) | ≤ 3.5 | 2.583 |  |  |  |  | dB | lna_core extracted, the rest schematic |
 | s11 | ≤ -8 | -14.54 | -11.74 | -14.39 | -15.05 |  | dB | lna_core extracted, the rest schematic |
 | stability | ≥ 1 | 1.038 | 1.049 | 1.048 | 1.03 |  |  | lna_core extracted, the rest schematic |
-| imbalance | ≤ 1 | 0.03398 | 0.2676 | 0.09869 | 0.1657 | 0.33 | dB | lna_core extracted, the rest schematic |
-| phase_error | ≤ 8 | 0.6683 | 3.37 | 2.797 | 3.556 | 0.9437 | deg | lna_core extracted, the rest schematic |
-| ip1db | ≥ -28 | -22.02 | -23.3 | -22.31 | -20.8 |  | dBm | lna_core extracted, the rest schematic |
-| detector | ≤ 3 | 0.008373 | 0.5699 | 0.7587 | 0.1662 |  | dB | lna_core extracted, the rest schematic |
-| test_shift | ≤ 0.3 | 0.004205 | 0.004555 | 0.004834 | 0.003977 |  | dB | lna_core extracted, the rest schematic |
+| imbalance | ≤ 1 | 0.03398 | 0.2676 | 0.09869 | 0.1657 | 0.2134 | dB | lna_core extracted, the rest schematic |
+| phase_error | ≤ 8 | 0.6683 | 3.37 | 2.797 | 3.556 | 0.9648 | deg | lna_core extracted, the rest schematic |
+| ip1db | ≥ -28 | -22.02 | -23.3 | -22.32 | -20.8 |  | dBm | lna_core extracted, the rest schematic |
+| detector | ≤ 3 | 0.008367 | 0.5698 | 0.7587 | 0.1662 |  | dB | lna_core extracted, the rest schematic |
+| test_shift | ≤ 0.3 | 0.004212 | 0.004563 | 0.004839 | 0.003983 |  | dB | lna_core extracted, the rest schematic |
 | power | ≤ 8 | 6.565 |  |  |  |  | mW | lna_core extracted, the rest schematic |
 | function_typical | ≥ 18 | 26.35 |  |  |  |  | dB | lna_core extracted, the rest schematic |
 | function | ≥ 18 | 26.35 | 25.78 | 28.55 | 25.63 |  | dB | lna_core extracted, the rest schematic |
-| startup | ≤ 10 | 1.323 | 1.548 | 1.824 | 1.306 |  | us | lna_core extracted, the rest schematic |
-| model_agreement | ≤ 1 |  |  |  |  |  | dB | not measured, see signoff/pending |
-| model_iip3 (stretch) | ≥ -18 |  |  |  |  |  | dBm | not measured, see signoff/pending |
-| logic_bench | ≤ 0 | 0 |  |  |  |  |  | RTL and cells in Icarus |
-| flow_setup_slack | ≥ 0 |  |  |  |  |  | ns | not measured, see signoff/pending |
-| flow_hold_slack | ≥ 0 |  |  |  |  |  | ns | not measured, see signoff/pending |
-| flow_violations | ≤ 0 |  |  |  |  |  |  | not measured, see signoff/pending |
+| startup | ≤ 10 | 1.318 | 1.521 | 1.833 | 1.398 |  | us | lna_core extracted, the rest schematic |
+| model_agreement | ≤ 1 | 0.1301 | 0.1909 | 0.2084 | 0.0648 |  | dB | the model, against the macro with lna_core extracted |
+| model_iip3 (stretch) | ≥ -18 | -12.9 | -14.32 | -13.3 | -11.17 |  | dBm | the model, against the macro with lna_core extracted |
+| logic_bench | ≤ 0 | 0 |  |  |  |  |  | RTL, mapped and routed cells in Icarus |
+| flow_setup_slack | ≥ 0 | 2.672 |  |  |  |  | ns | mode_logic routed by the OpenROAD flow |
+| flow_hold_slack | ≥ 0 | 0.2781 |  |  |  |  | ns | mode_logic routed by the OpenROAD flow |
+| flow_violations | ≤ 0 | 0 |  |  |  |  |  | mode_logic routed by the OpenROAD flow |
 | function_modes | ≤ 0 | 0 | 0 | 0 | 0 |  |  | lna_core extracted, the rest schematic |
 | bias_loop_phase_margin | ≥ 45 | 76.71 | 70.61 | 91.06 | 82.78 |  | deg | lna_core extracted, the rest schematic |
 
-lna_core alone, drawn and extracted, from `bash .ci/run` (make check) on a clean clone of commit a5d6bad, 2026-12-24.
+lna_core alone, drawn and extracted, from bash .ci/run (make check) on a clean clone of commit 056cf84, 2026-12-24.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | mismatch | Unit | Netlists |
 |---|---|---|---|---|---|---|---|---|
 | gain | ≥ 18 | 26.37 | 25.8 | 28.57 | 25.65 |  | dB | lna_core extracted, the rest schematic |
 
-Whole macro on the schematics, from `make schematic` at commit af532b7, 2026-12-24.
+Whole macro on the schematics, from make schematic on the same clone, 2026-12-24.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | mismatch | Unit | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -83,15 +88,15 @@ Whole macro on the schematics, from `make schematic` at commit af532b7, 2026-12-
 | nf_typical (stretch) | ≤ 3.5 | 2.416 |  |  |  |  | dB | every block schematic |
 | s11 | ≤ -8 | -16.42 | -14.36 | -18.34 | -14.78 |  | dB | every block schematic |
 | stability | ≥ 1 | 1.037 | 1.048 | 1.047 | 1.029 |  |  | every block schematic |
-| imbalance | ≤ 1 | 0.08015 | 0.2123 | 0.1474 | 0.2035 | 0.2343 | dB | every block schematic |
-| phase_error | ≤ 8 | 1.454 | 2.322 | 1.934 | 4.147 | 1.611 | deg | every block schematic |
+| imbalance | ≤ 1 | 0.08016 | 0.2123 | 0.1474 | 0.2035 | 0.2244 | dB | every block schematic |
+| phase_error | ≤ 8 | 1.454 | 2.322 | 1.934 | 4.147 | 1.6 | deg | every block schematic |
 | ip1db | ≥ -28 | -22.7 | -24.01 | -23.09 | -21.23 |  | dBm | every block schematic |
 | detector | ≤ 3 | 0.02537 | 0.5457 | 0.7985 | 0.1967 |  | dB | every block schematic |
 | test_shift | ≤ 0.3 | 0.003831 | 0.003984 | 0.004265 | 0.003779 |  | dB | every block schematic |
 | power | ≤ 8 | 6.565 |  |  |  |  | mW | every block schematic |
 | function_typical | ≥ 18 | 27.09 |  |  |  |  | dB | every block schematic |
 | function | ≥ 18 | 27.09 | 26.67 | 29.38 | 26.23 |  | dB | every block schematic |
-| startup | ≤ 10 | 1.315 | 1.492 | 1.805 | 1.308 |  | us | every block schematic |
+| startup | ≤ 10 | 1.317 | 1.497 | 1.839 | 1.307 |  | us | every block schematic |
 | model_agreement | ≤ 1 |  |  |  |  |  | dB | not run by make schematic |
 | model_iip3 (stretch) | ≥ -18 |  |  |  |  |  | dBm | not run by make schematic |
 | logic_bench | ≤ 0 |  |  |  |  |  |  | not run by make schematic |
