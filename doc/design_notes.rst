@@ -61,7 +61,7 @@ Gain to X above the plan's window
 Stability figure near 1 at 100 MHz
    mu is least at the bottom of the band, where the output coupling caps and
    the mixer's 10 kohm gate bias make the output port nearly lossless, so mu
-   tends to 1/|S22|. S12 is below -78 dB over the band. This is no failure,
+   tends to 1/abs(S22). S12 is below -78 dB over the band. This is no failure,
    but it leaves no room for the plan's target of 1.2.
 
 lna_core layout
@@ -546,9 +546,50 @@ Branch current outside the function bench's window at low resistors
    on the schematic lna_core, at commit 2e29750 with uncommitted changes, it
    cost 0.4 to 0.5 dB of gain and up to 0.23 dB of NF (3.96 dB at ss_hot).
    The 20-sample mismatch run of the sp bench at ss_hot alone spreads the
-   stack current with a sigma of about 0.15 mA. gm_bias is therefore
+   stack current with a sigma of about 0.15 mA.
+
+   Two more attempts tilted the reference's temperature coefficient, since
+   lna_core's mirror ratio rises with temperature while IREF_M1 is flat.
+   Each ran the startup and sp benches at the eight points (``signoff sim``
+   on a scratch copy of gm_bias at commit 215fbbe, extracted lna_core).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - IREF_M1 units, PTAT + VGS/R
+        - Stack over the eight points (mA)
+        - Stack at tt (mA)
+        - S11 at xff_hot_high (dB)
+        - S11 at ss_hot (dB)
+        - Gain at tt (dB)
+      * - 12 + 25, as built
+        - 3.03 to 4.37
+        - 3.49
+        - -9.32
+        - -11.74
+        - 26.37
+      * - 7 + 28
+        - 2.86 to 4.05
+        - 3.35
+        - -8.94
+        - -11.13
+        - 26.20
+      * - 7 + 27
+        - 2.79 to 3.95
+        - 3.26
+        - -8.83
+        - -10.94
+        - 26.09
+
+   The tilt flattens the stack over temperature (2.99 mA at ss_cold and
+   3.00 mA at ss_hot with 7 + 28), but the supply and the resistor corner
+   still take xss_hot_low past the window. With 7 + 27 the function bench
+   passes every mode check at xss_hot_low and xff_hot_high, with 3.954 mA
+   against the window's 3.96 mA, so no mismatch or supply margin is left,
+   and S11 at xff_hot_high gives up half of its margin. The resistor corner
+   alone spans 1.37 of the window's ratio of 1.5. gm_bias is therefore
    unchanged, the window stays as it is, and the case is listed on
-   signoff/pending.
+   signoff/pending with these three attempts.
 
 Mismatch where balance is worst
    Twenty fixed-seed samples of the sp bench at ss_hot (``signoff sim ...
