@@ -10,6 +10,7 @@ import numpy as np
 
 from . import netlist
 from .bench import PARAMETER_FILE
+from .decks import printed_values
 from .equations import F0, evaluate, large_signal_gain
 from .errors import ModelError
 from .parameters import Parameters
@@ -60,11 +61,7 @@ def bench_delta_mv(folder):
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise ModelError(f"{log} is missing")
-    found = [line.split("=", 1)[1] for line in log.read_text().splitlines()
-             if line.split("=", 1)[0].strip() == "delta_mv"]
-    if not found:
-        raise ModelError(f"{log} printed no delta_mv")
-    return float(found[-1])
+    return printed_values(log.read_text(), ["delta_mv"], log)["delta_mv"]
 
 
 def detector_check(records_folder, bench_folder):

@@ -17,7 +17,7 @@ from scipy.interpolate import CubicSpline
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from overt_balun import p1db_post  # noqa: E402
+from overt_balun import p1db_post, sp_post  # noqa: E402
 from overt_balun.errors import MeasurementError  # noqa: E402
 from overt_balun.raw import read_raw  # noqa: E402
 from overt_balun.tones import balance as tone_balance  # noqa: E402
@@ -73,13 +73,11 @@ def model_record(records, corner, name, columns):
 
 def forward_sweep(runs, corner):
     """Frequency in GHz, differential gain, input impedance and the two outputs over half the EMF."""
-    data = read_raw(required(runs / "sp" / corner / "sp_forward.raw"))
-    if data.axis_name.lower() != "frequency":
-        raise MeasurementError(f"{data.path}: holds a {data.plot_name!r} plot, not an AC sweep")
-    emf, source = data.vector("v(emf)"), data.vector("v(src)")
-    positive, negative = data.vector("v(rf_outp)") / (emf / 2), data.vector("v(rf_outn)") / (emf / 2)
+    frequency, forward = sp_post.excitation(required(runs / "sp" / corner / "sp_forward.raw"))
+    emf, source = forward["emf"], forward["v1"]
+    positive, negative = forward["outp"] / (emf / 2), forward["outn"] / (emf / 2)
     impedance = source / ((emf - source) / 50)
-    return data.axis / 1e9, positive - negative, impedance, positive, negative
+    return frequency / 1e9, positive - negative, impedance, positive, negative
 
 
 def balance_sweep(runs, corner):

@@ -8,6 +8,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+from calibrate_detector import read_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 START, END = "<!-- results start -->", "<!-- results end -->"
@@ -91,10 +93,8 @@ def model_figures(model_runs):
         log = Path(model_runs) / corner / "command.log"
         if not log.is_file():
             raise SystemExit(f"{log} is missing; the datasheet table needs the model bench at every corner")
-        for line in log.read_text().splitlines():
-            name, _, value = line.partition(" = ")
-            if name.strip() in MODEL_FIGURES.values():
-                figures[corner][name.strip()] = float(value)
+        printed = read_figures(log)
+        figures[corner] = {name: printed[name] for name in MODEL_FIGURES.values() if name in printed}
     return figures
 
 

@@ -82,10 +82,10 @@ def main():
             pins.append(names[bits[0]])
             if cell["port_directions"][pin] == "output":
                 drivers.setdefault(bits[0], []).append(cell_name)
-        name = instance_name(cell_name)
+        base = name = instance_name(cell_name)
         index = 1
         while name in used:
-            name = f"{instance_name(cell_name)}_{index}"
+            name = f"{base}_{index}"
             index += 1
         used.add(name)
         lines.append(f"X{name} {' '.join(pins)} {kind}")

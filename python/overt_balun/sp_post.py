@@ -19,10 +19,13 @@ def excitation(path):
     data = read_raw(path)
     if data.axis_name.lower() != "frequency":
         raise MeasurementError(f"{path}: holds a {data.plot_name!r} plot, not an AC sweep")
+    positive, negative = data.vector("v(rf_outp)"), data.vector("v(rf_outn)")
     return data.axis.real, {
         "v1": data.vector("v(src)"),
         "emf": data.vector("v(emf)"),
-        "v2": data.vector("v(rf_outp)") - data.vector("v(rf_outn)"),
+        "v2": positive - negative,
+        "outp": positive,
+        "outn": negative,
     }
 
 
