@@ -5,7 +5,8 @@ overt_balun is a low-noise amplifier for the GPS L2 band at 1.227 GHz with an
 active balun, built as a hard macro on SKY130. It takes a single-ended 50 ohm
 antenna feed through an off-chip inductor Lg and drives the mixer's input
 pair differentially, with at least 18 dB of voltage gain from one 1.8 V
-supply and 3.5 mA. The balun stage is stacked on the first stage's cascode
+supply and 3.49 mA (tt, extracted lna_core, in the sign-off run named
+under Performance). The balun stage is stacked on the first stage's cascode
 through the choke L1, so both stages share one branch current. A test mode
 lets a production tester read the gain as a DC voltage on one analog pin,
 with a CW source and a meter.
@@ -394,8 +395,8 @@ in ``bench/detector_constant.sp`` (volts of DET_OUT drop per square volt of
 differential output peak), which is fixed at the typical corner. The 6 dB
 turns the output peak per EMF peak into gain per half EMF.
 
-As an example, the detector bench of the sign-off run at tt (clean clone of
-commit 056cf84) read these values:
+As an example, the detector bench of the sign-off run at tt (extracted
+lna_core, ``.ci/run`` on a clean clone of commit 056cf84) read these values:
 
 .. list-table::
    :header-rows: 1

@@ -255,11 +255,12 @@ Port order of the written netlist
 Die of 40 by 40 um would not take the power grid
    The platform's met5 straps need a core about 29 um tall (PDN-0185), so
    the die is 50 by 50 um for ten cells. The flow itself runs in about 20 s
-   of the 50 s that ``make logic`` takes.
+   of the 50 s that ``make logic`` takes (``make logic`` at commit 55258fc
+   with the flow scripts uncommitted).
 
 Two buffers added by the flow
-   nor2_2 and nor2b_2 may drive at most 86 fF at the slow corner, below the
-   100 fF that the SDC puts on every output. repair_design buffered
+   nor2_2 and nor2b_2 may drive at most 86 fF at the slow corner in the
+   kit's Liberty, below the 100 fF that the SDC puts on every output. repair_design buffered
    BIAS_EN_B, whose real load on the two start-up pfets is about 75 fF, and
    SEL_MON, whose real load is about 20 fF. The buffers are kept, because
    the routed netlist is what every whole-circuit bench simulates.
@@ -291,11 +292,14 @@ and MIM capacitors from the kit's models at their netlist sizes (each placed
 alone in the same deck), the inductors from their L and Q, and the wire
 capacitance at the core's nets from the extraction. The gain it is compared
 with is simulated on the extracted macro in the same bench. The whole bench
-takes about 40 s a corner.
+takes about 40 s a corner (``signoff sim ... model`` at each corner while
+the model was built, before commit 2131861, the runs behind the next two
+notes).
 
 Model read 0.7 dB high with plain device capacitances
    The first model took Cgs, Cgd, Cdb and Csb as symmetric capacitances and
-   M2's gate as AC ground. M2's gate moves by about 5% of V(X) on its 2 pF
+   M2's gate as AC ground, and its gain read 0.7 dB above the schematic
+   macro's at tt. M2's gate moves by about 5% of V(X) on its 2 pF
    bypass, and the pair loses about 3% of its gm in its diffusion
    resistance. The devices now carry BSIM4's whole transcapacitance matrix
    (ngspice's ``cgg`` to ``cbb``), the overlaps, the junctions and their
@@ -308,14 +312,18 @@ G1 from the input network
 
 Decks run by hand read another operating point
    signoff runs ngspice with ``ngbehavior=hsa``. A deck run by hand without
-   it read a stack of 3.32 mA at tt instead of 3.49 mA. The model bench's
+   it read a stack of 3.32 mA at tt instead of 3.49 mA (schematic macro,
+   the model's parameter deck run with ``ngspice -b`` and under signoff,
+   while the model was built, before commit 2131861). The model bench's
    own decks run under signoff and inherit the setting, and
    ``scripts/gmid.py`` sets it for the gm/ID tables.
 
 Model noise and compression
    The model's noise comes from a ``.noise`` run on the schematic, grouped
    per stage, so its NF reads 0.1 to 0.2 dB below the extracted core's
-   (2.51 against 2.58 dB at tt). A cubic has no AM-PM, so the model's input
+   (2.51 from the model against 2.58 dB from the noise bench on the
+   extracted core at tt, both in ``.ci/run`` on a clean clone of commit
+   056cf84). A cubic has no AM-PM, so the model's input
    sweep has a flat phase, and its gain is held at the cubic's peak above
    about -10 dBm rather than turning over.
 
