@@ -62,7 +62,9 @@ XCON outn RF_OUTN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * keeps M1's stress and density. At 1:34 this pair gave most of the stack
 * current's 5.9% sigma at ss and -40 C.
 * M2D at M2's density sets dd1 at d1's voltage.
-XM1D dd1 IREF_M1 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=12 ad=11.88 as=11.88 pd=75.96 ps=75.96
+* M1D's source sits on LS beside M1's, so Ls's DC drop is common to both and
+* the ratio holds at 8 whatever the board's Ls resistance.
+XM1D dd1 IREF_M1 LS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=12 ad=11.88 as=11.88 pd=75.96 ps=75.96
 XM2D IREF_M1 vb2 dd1 VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 ad=5.94 as=5.94 pd=37.98 ps=37.98
 * dummy gates on VSS, between each row's halves and its mirror fingers and at the row ends, that join
 * two nets: beside M1's sources in both M1 rows, beside d1 and IREF_M1 in M2's row
