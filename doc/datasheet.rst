@@ -593,32 +593,9 @@ in ``bench/detector_constant.sp`` (volts of DET_OUT drop per square volt of
 differential output peak), which is fixed at the typical corner. The 6 dB
 turns the output peak per EMF peak into gain per half EMF.
 
-As an example, the detector bench of the sign-off run at tt (extracted
-lna_core, ``.ci/run`` on a clean clone of commit 056cf84) read these values:
+.. example start
 
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Value
-   * - ATEST at -45 dBm
-     - 425.910 mV
-   * - ATEST at -35 dBm
-     - 419.586 mV
-   * - difference
-     - 6.324 mV
-   * - A(-45 dBm), EMF peak of 50 ohm at -45 dBm
-     - 3.557 mV
-   * - A(-35 dBm)
-     - 11.247 mV
-   * - A(-35)^2 - A(-45)^2
-     - 1.1384e-4 V^2
-   * - k
-     - 0.5138 V/V^2
-
-The ratio is 6.324e-3 / (0.5138 x 1.1384e-4) = 108.1, or 20.34 dB, and the
-reported gain is 26.36 dB. The gain simulated in ``.ac`` in the same run is
-26.37 dB.
+.. example end
 
 With EN low
 and TEST_EN high, ATEST carries IBIAS_MON, a 10 uA copy of the core's

@@ -3,12 +3,13 @@
 
 import argparse
 import csv
+import math
 import re
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from calibrate_detector import read_figures
+from calibrate_detector import emf_peak, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -29,16 +30,43 @@ def configuration(name):
 
 
 def read_values(path):
-    values, netlists = defaultdict(dict), defaultdict(set)
+    """Each row's entries, by corner: (conditions, sample number or None, statistic or None, value).
+
+    A place reads "ss_cold", "tt band=1", "ss_cold vdd=1.55 sample 3" or "ss_cold, sigma/mean of 20
+    samples". The band is left out of the conditions, because the row's name already says it.
+    """
+    values, netlists = defaultdict(lambda: defaultdict(list)), defaultdict(set)
     with open(path) as stream:
         for entry in csv.DictReader(stream):
-            # "tt band=1" and "ss_cold vdd=1.55" go under their corner
-            where = "mismatch" if "sample" in entry["where"] else entry["where"].split()[0]
-            if entry["value"] in ("", "nan"):
+            if entry["value"] == "":
                 continue
-            values[entry["row"]].setdefault(where, []).append(float(entry["value"]))
+            place, _, statistic = entry["where"].partition(", ")
+            words = place.split()
+            if not words:
+                raise SystemExit(f"{path}: row {entry['row']} has no place")
+            sample = int(words[words.index("sample") + 1]) if "sample" in words else None
+            conditions = " ".join(word for word in words[1:] if "=" in word and not word.startswith("band="))
+            values[entry["row"]][words[0]].append((conditions, sample, statistic or None, float(entry["value"])))
             netlists[entry["row"]].add(entry["netlist"])
     return values, netlists
+
+
+def cell_text(entries, upper):
+    """One corner's entries of a row: a figure, the worst of its samples, or its statistic, each
+    after its conditions."""
+    groups = defaultdict(list)
+    for conditions, sample, statistic, value in entries:
+        groups[(conditions, statistic, sample is not None)].append(value)
+    parts = []
+    for (conditions, statistic, sampled), found in sorted(groups.items()):
+        if statistic:
+            text = f"{found[-1]:.4g} ({statistic})"
+        elif sampled:
+            text = f"{(max(found) if upper else min(found)):.4g} (worst of {len(found)} samples)"
+        else:
+            text = f"{found[-1]:.4g}"
+        parts.append(f"{conditions}: {text}" if conditions else text)
+    return "; ".join(parts)
 
 
 def netlist_words(row, words, drawn, schematic):
@@ -46,6 +74,8 @@ def netlist_words(row, words, drawn, schematic):
         return "mode_logic routed by the OpenROAD flow"
     if words == {"configured"}:
         return "RTL, mapped and routed cells in Icarus"
+    if row.startswith("model_iip3"):
+        return "the model alone"
     if row.startswith("model_"):
         return "the model, against the macro with lna_core extracted"
     if schematic or not drawn:
@@ -56,24 +86,22 @@ def netlist_words(row, words, drawn, schematic):
 def table(name, values_csv, caption, schematic=False):
     rows, drawn = configuration(name)
     values, netlists = read_values(values_csv)
+    return rows_table(rows, values, netlists, drawn, caption, schematic)
+
+
+def rows_table(rows, values, netlists, drawn, caption, schematic=False):
     lines = [caption, "",
-             "| Row | Limit | " + " | ".join(CORNERS) + " | mismatch | Unit | Netlists |",
-             "|---|---|" + "---|" * (len(CORNERS) + 1) + "---|---|"]
+             "| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Netlists |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row, (label, bound, unit, upper) in rows.items():
         if row not in values:
             missing = "not run by make schematic" if schematic else "not measured, see signoff/pending"
-            lines.append(f"| {label} | {bound} | " + " | ".join([""] * (len(CORNERS) + 1)) + f" | {unit} | {missing} |")
+            lines.append(f"| {label} | {bound} | " + " | ".join([""] * len(CORNERS)) + f" | {unit} | {missing} |")
             continue
-        base = re.sub(r"_mismatch$", "", row)
-        if base != row and base in values:
-            continue
-        cells = []
-        for corner in CORNERS:
-            found = values[row].get(corner)
-            cells.append(f"{found[0]:.4g}" if found else "")
-        other = values.get(f"{row}_mismatch", {}).get("mismatch") or values[row].get("mismatch")
-        worst = (max(other) if upper else min(other)) if other else None
-        cells.append(f"{worst:.4g}" if worst is not None else "")
+        unknown = set(values[row]) - set(CORNERS)
+        if unknown:
+            raise SystemExit(f"row {row} ran at {', '.join(sorted(unknown))}, which is no sign-off corner")
+        cells = [cell_text(values[row].get(corner, []), upper) for corner in CORNERS]
         lines.append(f"| {label} | {bound} | " + " | ".join(cells)
                      + f" | {unit} | {netlist_words(row, netlists[row], drawn, schematic)} |")
     return "\n".join(lines)
@@ -110,14 +138,8 @@ def datasheet_table(models_csv, schematic_csv, model_runs, caption):
     for row, (label, bound, unit, upper) in rows.items():
         cells = []
         for corner in CORNERS:
-            parts = []
-            for values in (extracted, schematic):
-                found = values.get(row, {}).get(corner)
-                # a mismatch row gives the worst of its samples, under the corner that they ran at
-                if row.endswith("_mismatch") and corner == "tt":
-                    found = values.get(row, {}).get("mismatch")
-                    found = [max(found) if upper else min(found)] if found else None
-                parts.append(f"{found[0]:.4g}" if found else "-")
+            parts = [cell_text(values.get(row, {}).get(corner, []), upper) or "-"
+                     for values in (extracted, schematic)]
             if parts == ["-", "-"]:
                 cells.append("")
                 continue
@@ -128,6 +150,45 @@ def datasheet_table(models_csv, schematic_csv, model_runs, caption):
                 parts.append(f"{model[corner][figure]:.4g}")
             cells.append(" / ".join(parts))
         lines += [f"   * - {label}", f"     - {bound}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(lines)
+
+
+EXAMPLE_START, EXAMPLE_END = ".. example start", ".. example end"
+DETECTOR_CONSTANT = ROOT / "bench" / "detector_constant.sp"
+
+
+def detector_constant(path=DETECTOR_CONSTANT):
+    """det_k of the deck that every detector run includes."""
+    found = re.findall(r"^\.param\s+det_k\s*=\s*([-+0-9.eE]+)", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"{path} holds {len(found)} det_k lines, not one")
+    return float(found[0])
+
+
+def test_mode_example(log, run, constant):
+    """The datasheet's worked gain reading, from one detector run and the constant it used."""
+    printed = read_figures(Path(log))
+    needed = ("reading_low_v", "reading_high_v", "gain_det_db", "gain_sim_db")
+    missing = [name for name in needed if name not in printed]
+    if missing:
+        raise SystemExit(f"{log} printed no {', '.join(missing)}")
+    low, high = (emf_peak(level) for level in (-45.0, -35.0))
+    difference = printed["reading_low_v"] - printed["reading_high_v"]
+    ratio = difference / (constant * (high**2 - low**2))
+    rows = [("ATEST at -45 dBm", f"{1e3 * printed['reading_low_v']:.3f} mV"),
+            ("ATEST at -35 dBm", f"{1e3 * printed['reading_high_v']:.3f} mV"),
+            ("difference", f"{1e3 * difference:.3f} mV"),
+            ("A(-45 dBm), EMF peak of 50 ohm at -45 dBm", f"{1e3 * low:.3f} mV"),
+            ("A(-35 dBm)", f"{1e3 * high:.3f} mV"),
+            ("A(-35)^2 - A(-45)^2", f"{high**2 - low**2:.4e} V^2"),
+            ("k", f"{constant:g} V/V^2")]
+    lines = [f"As an example, the detector bench at tt ({run}) read these values:", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Quantity", "     - Value"]
+    for quantity, value in rows:
+        lines += [f"   * - {quantity}", f"     - {value}"]
+    lines += ["", f"The ratio is {1e3 * difference:.3f}e-3 / ({constant:g} x {high**2 - low**2:.4e}) = {ratio:.1f}, "
+              f"or {10 * math.log10(ratio):.2f} dB, and the reported gain is {printed['gain_det_db']:.2f} dB. "
+              f"The gain simulated in ``.ac`` in the same run is {printed['gain_sim_db']:.2f} dB."]
     return "\n".join(lines)
 
 
@@ -147,6 +208,7 @@ def main():
     parser.add_argument("--core", default="build/signoff/lna_core/spec/values.csv")
     parser.add_argument("--schematic", default="build/schematic/spec/values.csv")
     parser.add_argument("--model-runs", default="build/signoff/overt_balun/spec/model")
+    parser.add_argument("--detector-runs", default="build/signoff/overt_balun/spec/detector")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
     arguments = parser.parse_args()
@@ -155,9 +217,12 @@ def main():
         arguments.models, arguments.schematic, arguments.model_runs,
         f"Each cell gives the figure with lna_core extracted and the rest schematic ({arguments.run}), "
         f"then on the schematics ({arguments.schematic_run}), then the model's, from the model bench "
-        f"of the same sign-off run. Mismatch rows give the worst of their samples (stack_spread its sigma over mean). A dash is a figure "
-        f"that the run does not make.")
+        f"of the same sign-off run. A sampled row stands under the corner where it ran, with the worst of its "
+        f"samples or the statistic that it is judged by. A dash is a figure that the run does not make.")
     write_between(arguments.datasheet, DS_START, DS_END, "\n" + datasheet + "\n",
+                  "\n.. written by scripts/results_table.py; do not edit by hand")
+    example = test_mode_example(Path(arguments.detector_runs) / "tt" / "run.log", arguments.run, detector_constant())
+    write_between(arguments.datasheet, EXAMPLE_START, EXAMPLE_END, "\n" + example + "\n",
                   "\n.. written by scripts/results_table.py; do not edit by hand")
 
     readme = Path(arguments.readme)
@@ -166,8 +231,8 @@ def main():
         raise SystemExit(f"{readme} has no results markers")
     body = "\n\n".join([
         table("overt_balun", arguments.models,
-              f"Whole macro, from {arguments.run}. Mismatch columns give the worst of the samples, "
-              f"or their sigma over mean for stack_spread."),
+              f"Whole macro, from {arguments.run}. A sampled row stands under the corner where it ran, with "
+              f"the worst of its samples or the statistic that it is judged by."),
         table("lna_core", arguments.core, f"The lna_core configuration, from {arguments.run}. Its gain row runs the whole-macro "
               f"sp bench with lna_core drawn and extracted and the other blocks schematic."),
         table("overt_balun", arguments.schematic,
