@@ -47,33 +47,64 @@ def check_f0(output, f0, source):
         raise ModelError(f"{source}: the deck ran at {printed} MHz, the model at {f0 / 1e6} MHz")
 
 
+def temperature_kelvin():
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(text) + 273.15
+    except (TypeError, ValueError):
+        raise ModelError(f"SIGNOFF_TEMP is {text!r}, so the resistors' noise has no temperature") from None
+
+
+def wires(cells):
+    """Wire capacitance from the extraction, or none where the netlist is the schematic itself.
+
+    A netlist without capacitors is taken as the schematic only when its lna_core is the
+    schematic's line for line, so an extraction that lost its capacitors still fails.
+    """
+    schematic = netlist.subckt(netlist.logical_lines(netlist.CORE.read_text()), "lna_core", netlist.CORE)
+    given = netlist.subckt(netlist.logical_lines(cells.read_text()), "lna_core", cells)
+    if [line.lower() for line in given] == [line.lower() for line in schematic]:
+        return {name: 0.0 for name in netlist.wire_names(WIRE_NETS, WIRE_COUPLINGS)}, "schematic"
+    return netlist.wire_capacitances(cells, WIRE_NETS, WIRE_COUPLINGS), "extracted"
+
+
 def block_parameters(folder, header, cells, kit, band, f0):
-    """Every parameter of the model at the run's corner and band, the schematic's NF and the amplitude sweep."""
+    """Every parameter of the model at the run's corner and band, the schematic's noise and the amplitude sweep."""
     parameters = Parameters(source="model parameters")
-    wires = netlist.wire_capacitances(cells, WIRE_NETS, WIRE_COUPLINGS)
+    wire_values, netlist_kind = wires(cells)
     text, passives, probes = decks.parameter_deck(header, kit, band)
     output = decks.run_ngspice(folder, "model_params.sp", text)
     log = folder / "model_params.log"
     check_f0(output, f0, log)
     printed = decks.printed_values(output, extract.device_names(probes) + extract.passive_names(passives), log)
     sheet = decks.sheet_resistances(output, probes, log)
+    devices = extract.device_parameters(printed, sheet, probes)
+
+    # each device's drain noise, alone at its bias in the macro
+    biases = extract.device_biases(printed, devices, probes)
+    noise_output = decks.run_ngspice(folder, "model_drain_noise.sp", decks.device_noise_deck(header, biases, f0))
+    alone = decks.printed_values(noise_output, [f"alone{suffix.lower()}_id" for suffix in probes],
+                                 folder / "model_drain_noise.log")
+    densities = extract.drain_noise(folder, alone, devices, probes)
+
     inductors = netlist.inductors()
-    noise, schematic_nf_db = extract.noise_parameters(folder, inductors["Rs"])
+    record = extract.noise_record(folder, inductors["Rs"])
     rows = extract.compression_amplitudes(folder, inductors["Rs"], f0)
-    for group in (extract.device_parameters(printed, sheet, probes),
+    for group in (devices,
+                  densities,
                   extract.passive_values(printed, passives, f0),
                   inductors,
-                  wires,
-                  noise,
+                  wire_values,
                   extract.compression_parameters(rows),
-                  {"f0": f0, "band": band}):
+                  {"f0": f0, "band": band, "T": temperature_kelvin()}):
         for name, value in group.items():
             parameters[name] = value
-    return parameters, schematic_nf_db, rows
+    record["netlist"] = netlist_kind
+    return parameters, record, rows
 
 
 def transistor_figures(folder, header, cells, kit, band, f0):
-    """Gain, balance and S11 of the macro with the extracted core, as the sp bench takes them."""
+    """Gain, balance and S11 of the macro on the run's netlist, as the sp bench takes them."""
     output = decks.run_ngspice(folder, "model_gain.sp", decks.gain_deck(header, cells, kit, band))
     log = folder / "model_gain.log"
     check_f0(output, f0, log)
@@ -90,7 +121,7 @@ def compared(model, transistor, p):
         "model_nf_db": model.nf_db,
         "model_imbalance_db": model.imbalance_db,
         "model_phase_error_deg": model.phase_error_deg,
-        "model_ip1db_dbm": model.ip1db_dbm,
+        "model_ip1db_rule_dbm": model.ip1db_rule_dbm,
         "model_s11_db": model.s11_db,
         "imbalance_db": transistor["imbalance_db"],
         "phase_error_deg": transistor["phase_error_deg"],
@@ -113,7 +144,7 @@ def run():
     f0 = frequencies["f0"]
     schematic_kit, extracted_kit = kit_cells(folder, cells.read_text())
 
-    parameters, schematic_nf_db, rows = block_parameters(folder, header, cells, schematic_kit, band, f0)
+    parameters, record, rows = block_parameters(folder, header, cells, schematic_kit, band, f0)
     transistor = transistor_figures(folder, header, cells, extracted_kit, band, f0)
     model = summary(parameters, f0, frequencies["band_low"], frequencies["band_high"])
     figures = compared(model, transistor, parameters)
@@ -125,7 +156,8 @@ def run():
         vdd=os.environ.get("SIGNOFF_VDD", ""),
         temp=os.environ.get("SIGNOFF_TEMP", ""),
         figures=dict(figures),
-        schematic_nf_db=schematic_nf_db,
+        noise_record=record,
+        noise_shares=model.noise.shares,
         compression_sweep=[[float(value) for value in row] for row in rows],
         seconds=round(time.monotonic() - started, 1),
     )

@@ -10,11 +10,12 @@ from .errors import SimulationError
 LEVELS_DBM = (-48, -44, -40, -36)
 TRANSCAPACITANCES = tuple(f"c{x}{y}" for x in "gdsb" for y in "gdsb")
 DEVICE_QUANTITIES = ("gm", "gmbs", "gds", "cgso", "cgdo", "cgbo", "capbd", "capbs", "nrs", "nrd",
-                     "id") + TRANSCAPACITANCES
+                     "id", "vgs", "vds", "vbs") + TRANSCAPACITANCES
 
 # model device suffix, netlist file, subcircuit (None at top level), instance, path in the deck
 DEVICES = (
     ("1", netlist.CORE, "lna_core", "XM1", "xdut.xcore.xm1"),
+    ("1D", netlist.CORE, "lna_core", "XM1D", "xdut.xcore.xm1d"),
     ("2", netlist.CORE, "lna_core", "XM2", "xdut.xcore.xm2"),
     ("3", netlist.CORE, "lna_core", "XM3", "xdut.xcore.xm3"),
     ("4", netlist.CORE, "lna_core", "XM4", "xdut.xcore.xm4"),
@@ -23,19 +24,62 @@ DEVICES = (
 )
 
 
-def device_probes():
-    """ngspice's name of each device's BSIM4 instance, from the kit model that the netlist gives it."""
-    probes = {}
-    for suffix, path, cell, instance, deck_path in DEVICES:
+def device_lines():
+    """Each device's netlist line, as the schematic gives it."""
+    lines_of = {}
+    for suffix, path, cell, instance, _ in DEVICES:
         lines = netlist.logical_lines(path.read_text())
         if cell:
             lines = netlist.subckt(lines, cell, path)
         line = next((line for line in lines if line.split()[0].upper() == instance), None)
         if line is None:
             raise SimulationError(f"{path}: no device {instance}")
-        model = [word for word in line.split()[1:] if "=" not in word][-1]
-        probes[suffix] = f"m.{deck_path}.m{model}".lower()
-    return probes
+        lines_of[suffix] = line
+    return lines_of
+
+
+def device_model(line):
+    return [word for word in line.split()[1:] if "=" not in word][-1]
+
+
+def device_probes():
+    """ngspice's name of each device's BSIM4 instance, from the kit model that the netlist gives it."""
+    paths = {suffix: deck_path for suffix, _, _, _, deck_path in DEVICES}
+    return {suffix: f"m.{paths[suffix]}.m{device_model(line)}".lower()
+            for suffix, line in device_lines().items()}
+
+
+def device_noise_deck(header, biases, f0):
+    """Each device alone at its terminal voltages in the macro, its drain held, for its drain noise.
+
+    H_n copies the drain current onto a node at 1 V/A, so the noise run at that node
+    reads the short-circuit drain noise in A/sqrt(Hz).
+    """
+    lines = ["* drain noise of each model device alone at its operating point", f".include {header}", ""]
+    for suffix, line in device_lines().items():
+        words = line.split()
+        model = device_model(line)
+        sizes = " ".join(word for word in words[1:] if "=" in word)
+        name = suffix.lower()
+        vgs, vds, vbs = (biases[suffix][quantity] for quantity in ("vgs", "vds", "vbs"))
+        lines += [
+            f"Xn_{name} nd_{name} ng_{name} 0 nb_{name} {model} {sizes}",
+            f"Vd_{name} nd_{name} 0 dc {vds:.6g}",
+            f"Vg_{name} ng_{name} 0 dc {vgs:.6g} ac 1",
+            f"Vb_{name} nb_{name} 0 dc {vbs:.6g}",
+            f"H_{name} hn_{name} 0 Vd_{name} 1",
+            "",
+        ]
+    lines += [".control", "set num_threads=1", "op"]
+    for suffix, line in device_lines().items():
+        name = suffix.lower()
+        lines.append(f"let alone{name}_id = @m.xn_{name}.m{device_model(line)}[id]".lower())
+        lines.append(f"print alone{name}_id")
+    for suffix in device_lines():
+        name = suffix.lower()
+        lines += [f"noise v(hn_{name}) vg_{name} lin 1 {f0:.8g} {f0:.8g}", f"write drain_noise_{name}.raw"]
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def vector_name(suffix, quantity):

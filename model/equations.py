@@ -73,19 +73,47 @@ def drain_source(p, w, m, wire):
     return p[f"gds{m}"] + 1j * w * p[f"Cw:{wire}"]
 
 
-def input_network(p, w, Z_d1):
-    """Zin at the source side of Lg, S11 against Rs, and G1, M1's current per half EMF.
+def mirror_source(p, w):
+    """M1D at LS: its source admittance, and the share of its own drain noise that reaches LS.
 
-    Through Ct the gate carries i_g; M1 adds gm1 i_g/(jw Ct) at its source, so
+    Its gate IREF_M1 is held by C_B1 alone, and M1D's current through M2D flows into
+    that node, so v_ref = -i_D/Y_ref and both the gm and the noise fall by 1 + gm1D/Y_ref.
+    Its gate-source capacitance is taken to ground.
+    """
+    Cgs, Cgd, Cgb = gate_capacitances(p, "1D")
+    Csg, Csb = source_capacitances(p, "1D")
+    Y_ref = 1 / resistance(p, "R_B1") + 1j * w * (p["C_B1"] + Cgs + Cgd + Cgb)
+    share = 1 / (1 + p["gm1D"] / Y_ref)
+    return transconductance(p, "1D") * share + 1j * w * (Csg + Csb), share
 
-        Z_core = 1/(jw Ct) + Z_S (1 + gm1/(jw Ct)),   Rin = Re Z_core = gm1 Ls/Ct when Z_S = jw Ls,
 
-    and the series network Rs, Lg, C_B, Z_core gives i_g = EMF/(Rs + Zin) and
+@dataclass
+class GateLoop:
+    """M1's gate loop with the network in front of it, as the pieces of the solution below."""
+    Ct: float
+    gm1: complex
+    g_s1: complex
+    swing: complex
+    Z_Ls: complex
+    Z_S: complex
+    Z_core: complex
+    a: complex
+    Y_cgd: complex
+    Y_gate: complex
+    Y_pad: complex
+    Z_B: complex
+    Z_Lg: complex
+    Z_up: complex
+    Z_d1: complex
 
-        G1 = 2 gm1 / (jw Ct (Rs + Zin)),   |G1| = 2 Rin/|Rs + Zin| / (w Ls).
+
+def gate_loop(p, w, Z_d1):
+    """Through Ct the gate carries i_g; M1 adds gm1 i_g/(jw Ct) at its source, so
+
+        Z_core = 1/(jw Ct) + Z_S (1 + gm1/(jw Ct)),   Rin = Re Z_core = gm1 Ls/Ct when Z_S = jw Ls.
 
     d1 swings with the gate, so M1's y_ds works into Z_d1: gm1 and the source's
-    conductance gmb1 + y_ds1 are both divided by 1 + y_ds1 Z_d1.
+    conductance gmb1 + y_ds1 are both divided by 1 + y_ds1 Z_d1. M1D loads LS beside M1.
     """
     Cgs1, Cgd1, Cgb1 = gate_capacitances(p, "1")
     _, Csb1 = source_capacitances(p, "1")
@@ -98,33 +126,62 @@ def input_network(p, w, Z_d1):
     gm1 = p["gm1"] / swing
     g_s1 = (p["gmb1"] + y_ds1) / swing
 
-    # source node: Ls with its loss, the source's capacitance and the channel
+    # source node: Ls with its loss, the source's capacitance, the channel and M1D
     Z_Ls = p["R_Ls"] + 1j * w * p["Ls"]
-    Z_S = 1 / (1 / Z_Ls + 1j * w * (Csb1 + p["Cw:LS"]) + g_s1)
-
-    # the gate through Ct, and M1's current per volt on the gate
+    Y_1D, _ = mirror_source(p, w)
+    Z_S = 1 / (1 / Z_Ls + 1j * w * (Csb1 + p["Cw:LS"]) + g_s1 + Y_1D)
     Z_core = 1 / jwCt + Z_S * (1 + gm1 / jwCt)
-    v_gs = 1 / jwCt / Z_core
-    v_s = Z_S * (1 + gm1 / jwCt) / Z_core
-    i_d1 = gm1 * v_gs - g_s1 * v_s
 
-    # Miller Cgd1 against d1, and what else hangs on the gate
-    A_d1 = -i_d1 * Z_d1
-    Y_gate = (1j * w * (Cgb1 + p["Cw:g1"]) + 1 / resistance(p, "R_B1")
-              + 1j * w * (Cgd1 + p["Cw:g1:d1"]) * (1 - A_d1))
-    Z_g = 1 / (1 / Z_core + Y_gate)
+    # drain current per volt on the gate
+    a = (gm1 + g_s1) / (jwCt * Z_core) - g_s1
 
-    # C_B and its wiring, the pad's capacitance, and Lg with its loss
+    # C_B and its wiring, the pad's capacitance, and Lg with its loss, seen from the gate
     Z_B = 1 / (1j * w * (p["C_B"] + p["Cw:RF_IN:g1"]))
     Y_pad = 1j * w * p["Cw:RF_IN"]
     Z_Lg = p["R_Lg"] + 1j * w * p["Lg"]
-    Zin = Z_Lg + 1 / (Y_pad + 1 / (Z_B + Z_g))
-    S11 = (Zin - p["Rs"]) / (Zin + p["Rs"])
+    return GateLoop(
+        Ct=Ct, gm1=gm1, g_s1=g_s1, swing=swing, Z_Ls=Z_Ls, Z_S=Z_S, Z_core=Z_core, a=a,
+        Y_cgd=1j * w * (Cgd1 + p["Cw:g1:d1"]),
+        Y_gate=1j * w * (Cgb1 + p["Cw:g1"]) + 1 / resistance(p, "R_B1"),
+        Y_pad=Y_pad, Z_B=Z_B, Z_Lg=Z_Lg,
+        Z_up=Z_B + 1 / (Y_pad + 1 / (p["Rs"] + Z_Lg)),
+        Z_d1=Z_d1,
+    )
 
-    # current per half EMF, less the pad's share; with Ct alone on the gate this is the form above
-    i_B = 1 / (p["Rs"] + Zin) / (1 + Y_pad * (Z_B + Z_g))
-    G1 = 2 * i_B * Z_g * i_d1
-    return InputNetwork(Zin=Zin, S11=S11, G1=G1, Ct=Ct, Rin=Zin.real)
+
+def drain_current(p, w, loop, source=0.0, gate=0.0, ls=0.0, channel=0.0):
+    """M1's drain current drawn from d1 for a voltage in series with Rs, currents into g1
+    and LS, and a current in M1's own channel from drain to source.
+
+    A current i_x into LS stands in the gate loop as a voltage Z_S i_x behind Z_core.
+    M1's own channel current also enters LS, and it is divided by the swing as gm1 is.
+    Cgd1 carries the gate against d1 = -i_d Z_d1 (Miller for the signal).
+    """
+    jwCt = 1j * w * loop.Ct
+    channel = channel / loop.swing
+    i_x = ls + channel
+    b = -(loop.gm1 + loop.g_s1) * loop.Z_S * i_x / (jwCt * loop.Z_core) + channel
+    v_th = source / (1 + loop.Y_pad * (p["Rs"] + loop.Z_Lg))
+    v_g = ((v_th / loop.Z_up + gate + loop.Z_S * i_x / loop.Z_core - loop.Y_cgd * loop.Z_d1 * b)
+           / (1 / loop.Z_up + loop.Y_gate + loop.Y_cgd * (1 + loop.a * loop.Z_d1) + 1 / loop.Z_core))
+    return loop.a * v_g + b
+
+
+def input_network(p, w, Z_d1):
+    """Zin at the source side of Lg, S11 against Rs, and G1, M1's current per half EMF.
+
+    The series network Rs, Lg, C_B, Z_core gives i_g = EMF/(Rs + Zin) and
+
+        G1 = 2 gm1 / (jw Ct (Rs + Zin)),   |G1| = 2 Rin/|Rs + Zin| / (w Ls),
+
+    with Ct alone on the gate.
+    """
+    loop = gate_loop(p, w, Z_d1)
+    Y_g = loop.Y_gate + loop.Y_cgd * (1 + loop.a * Z_d1) + 1 / loop.Z_core
+    Zin = loop.Z_Lg + 1 / (loop.Y_pad + 1 / (loop.Z_B + 1 / Y_g))
+    S11 = (Zin - p["Rs"]) / (Zin + p["Rs"])
+    G1 = drain_current(p, w, loop, source=2.0)
+    return InputNetwork(Zin=Zin, S11=S11, G1=G1, Ct=loop.Ct, Rin=Zin.real)
 
 
 def g1_shortcut(Zin, Rs, w, Ls):
@@ -411,24 +468,144 @@ class Noise:
     F2: float
     G_A1: float
     F: float
+    shares: dict
+
+
+def thermal(p):
+    """4kT at the run's temperature, for the resistors."""
+    return 4 * K_BOLTZMANN * p["T"]
+
+
+def m1_drain_admittance(p, w):
+    """Current drawn from d1 per volt on it, d1 driven and everything else in place.
+
+    The drive reaches M1's channel through y_ds1 and its gate through Cgd1, so it is
+    solved as those two currents in the gate loop with d1 held.
+    """
+    loop = gate_loop(p, w, 0.0)
+    y_ds1 = drain_source(p, w, "1", "LS:d1")
+    return drain_current(p, w, loop, channel=y_ds1, gate=loop.Y_cgd) + loop.Y_cgd
+
+
+def stage_one_noise(p, w):
+    """Noise current densities (A^2/Hz) into X held at ground, each named by its source, and
+    the source's own (Rs at T0).
+
+    Every source but R_X reaches X through M1's drain current and the cascode's alpha.
+    M2's channel noise leaves through d1's own admittance, C_d1 and M1's drain, in
+    proportion to it against M2's source conductance g2. X is shorted because the short-circuit currents need no load on X, while M2's
+    drain conductance on an open X would share each current at X differently.
+    """
+    stage = cascode(p, w, 0.0)
+    loop = gate_loop(p, w, stage.Z_d1)
+    _, share_1D = mirror_source(p, w)
+    g2, _ = cascode_conductances(p, w)
+    Y_d1 = 1j * w * stage.C_d1 + m1_drain_admittance(p, w)
+    kT = thermal(p)
+
+    def at_x(**injection):
+        return abs(stage.alpha * drain_current(p, w, loop, **injection)) ** 2
+
+    Z_RX = resistance(p, "R_X") + 1 / (1j * w * (p["C_X"] + p["Cw:rx"] + p["Cend_R_X"]))
+    terms = {
+        "R_Lg": kT * p["R_Lg"] * at_x(source=1.0),
+        "R_Ls": kT * p["R_Ls"] * at_x(ls=1 / loop.Z_Ls),
+        "R_B1": kT / resistance(p, "R_B1") * at_x(gate=1.0),
+        "M1": p["S_id1"] * at_x(channel=1.0),
+        "M1D": p["S_id1D"] * at_x(ls=share_1D),
+        "M2": p["S_id2"] * abs(Y_d1 / (g2 + Y_d1)) ** 2,
+        "R_X": kT * p["R_X"] / abs(Z_RX) ** 2,
+    }
+    source = 4 * K_BOLTZMANN * T0 * p["Rs"] * at_x(source=1.0)
+    return terms, source
+
+
+def mixer_bias_share(p, w, side):
+    """RF_OUT's voltage per ampere into it, with the pair's drain as its load alone."""
+    m, load, cap, net, pad = {"p": ("3", "RL_P", "C_OP", "outp", "RF_OUTP"),
+                              "n": ("4", "RL_N", "C_ON", "outn", "RF_OUTN")}[side]
+    Y_pad = mixer_input(p, w, side) + 1j * w * p[f"Cw:{pad}"]
+    Z_cap = 1 / (1j * w * (p[cap] + p[f"Cw:{net}:{pad}"]))
+    Y_rest = (1 / resistance(p, load)
+              + 1j * w * (drain_capacitance(p, m) + p[f"Cw:{net}"] + p[f"Cend_{load}"]))
+    return 1 / (Y_pad + 1 / (Z_cap + 1 / Y_rest))
+
+
+def stage_two_noise(p, w, two, Y_source):
+    """Differential output noise densities (V^2/Hz), each named by its source, with X held by Y_source.
+
+    With X grounded, a current in the pair reaches the outputs through the KCL at S and
+    pushes Y_tail v_S into X; that current then drives X through Y_source + Y_in, and the
+    pair's gain takes it to the outputs. A load's current acts on its device through gds
+    as the channel's own would.
+    """
+    outp, outn = output(p, w, "p"), output(p, w, "n")
+    G3, gm3 = pair_conductances(p, "3", outp.Z)
+    G4, gm4 = pair_conductances(p, "4", outn.Z)
+    divisor3, divisor4 = transconductance(p, "3") / G3, transconductance(p, "4") / G4
+    Y_tail = tail(p, w)
+    Y_S = Y_tail + G3 + G4 + 1j * w * source_capacitance(p)
+    A_d = two.A_p - two.A_n
+
+    # each gate node with X held, C_G3 and C4 to ground beside the gate resistor
+    Cgs3, Cgd3, Cgb3 = gate_capacitances(p, "3")
+    Cgs4, Cgd4, Cgb4 = gate_capacitances(p, "4")
+    Y_C4 = 1j * w * (p["C4"] + p["Cw:X:g4"])
+    Z_g3 = 1 / (1 / resistance(p, "R_G3")
+                + 1j * w * (p["C_G3"] + Cgs3 + Cgd3 + Cgb3 + p["Cw:g3"] + p["Cend_R_G3"]))
+    Z_g4 = 1 / (Y_C4 + 1 / resistance(p, "R_G4")
+                + 1j * w * (Cgs4 + Cgd4 + Cgb4 + p["Cw:g4"] + p["Cend_R_G4"]))
+
+    def at_output(n3=0.0, n4=0.0, load_p=0.0, load_n=0.0, across=0.0, gate3=0.0, gate4=0.0):
+        own3 = (n3 + p["gds3"] * outp.Z * load_p) / divisor3 + gm3 * Z_g3 * gate3
+        own4 = (n4 + p["gds4"] * outn.Z * load_n) / divisor4 + gm4 * Z_g4 * gate4
+        v_S = (own3 + own4 + across) / Y_S
+        i3, i4 = own3 - G3 * v_S, own4 - G4 * v_S
+        shorted = outp.coupling * outp.Z * (load_p - i3) - outn.coupling * outn.Z * (load_n - i4)
+        v_X = (Y_tail * v_S - across + Y_C4 * Z_g4 * gate4) / (Y_source + two.Y_in)
+        return abs(shorted + A_d * v_X) ** 2
+
+    kT = thermal(p)
+    return {
+        "M3": p["S_id3"] * at_output(n3=1.0),
+        "M4": p["S_id4"] * at_output(n4=1.0),
+        "RL_P": kT / resistance(p, "RL_P") * at_output(load_p=1.0),
+        "RL_N": kT / resistance(p, "RL_N") * at_output(load_n=1.0),
+        "R_L1": kT * p["R_L1"] * at_output(across=1 / (p["R_L1"] + 1j * w * p["L1"])),
+        "R_G3": kT / resistance(p, "R_G3") * at_output(gate3=1.0),
+        "R_G4": kT / resistance(p, "R_G4") * at_output(gate4=1.0),
+        "R_mix_bias_p": kT / resistance(p, "R_mix_bias_p") * abs(mixer_bias_share(p, w, "p")) ** 2,
+        "R_mix_bias_n": kT / resistance(p, "R_mix_bias_n") * abs(mixer_bias_share(p, w, "n")) ** 2,
+    }
 
 
 def noise(p, center):
-    """Friis over the stages, with stage two's output noise referred to stage one's Thevenin source.
+    """Friis over the two stages, each stage's noise factor from its sources' densities.
 
     Stage one is H_th, X's open voltage per volt of EMF, behind Z_o1, so its available gain
     is |H_th|^2 Rs / Re Z_o1, and stage two's noise factor is taken from a source of Z_o1.
     """
     w = omega(center.frequency)
-    Z_o1 = 1 / output_admittance(p, w)
+    Y_o1 = output_admittance(p, w)
+    Z_o1 = 1 / Y_o1
     if Z_o1.real <= 0:
         raise ModelError(f"stage one's output impedance {Z_o1:.4g} has no positive real part")
     H_th = stage_one(p, w, 0.0).A_X / 2
     G_A1 = abs(H_th) ** 2 * p["Rs"] / Z_o1.real
+
+    one, source = stage_one_noise(p, w)
+    F1 = 1 + sum(one.values()) / source
+
+    two = stage_two_noise(p, w, center.two, Y_o1)
     Z_in2 = 1 / center.two.Y_in
     H_2 = (center.two.A_p - center.two.A_n) * Z_in2 / (Z_in2 + Z_o1)
-    F2 = 1 + p["N2_out"] / (4 * K_BOLTZMANN * T0 * Z_o1.real * abs(H_2) ** 2)
-    return Noise(F1=p["F1"], F2=F2, G_A1=G_A1, F=friis(p["F1"], F2, G_A1))
+    available = 4 * K_BOLTZMANN * T0 * Z_o1.real * abs(H_2) ** 2
+    F2 = 1 + sum(two.values()) / available
+
+    # each source's part of F - 1
+    shares = {name: value / source for name, value in one.items()}
+    shares.update({name: value / available / G_A1 for name, value in two.items()})
+    return Noise(F1=F1, F2=F2, G_A1=G_A1, F=friis(F1, F2, G_A1), shares=shares)
 
 
 # compression
@@ -531,7 +708,7 @@ class Summary:
     s11_db: float
     nf_db: float
     iip3_dbm: float
-    ip1db_dbm: float
+    ip1db_rule_dbm: float
     gain_x_db: float
     noise: Noise
     center: Figures
@@ -552,7 +729,7 @@ def summary(p, f0, band_low, band_high, points=21):
         s11_db=s11_db,
         nf_db=10 * math.log10(stage_noise.F),
         iip3_dbm=iip3_dbm,
-        ip1db_dbm=iip3_dbm - IP1DB_BELOW_IIP3_DB,
+        ip1db_rule_dbm=iip3_dbm - IP1DB_BELOW_IIP3_DB,
         gain_x_db=center.gain_x_db,
         noise=stage_noise,
         center=center,

@@ -116,12 +116,12 @@ def _device_noise(path):
     return densities, total**2, (total / referred) ** 2
 
 
-def noise_parameters(folder, Rs):
-    """F1 from stage one's noise at X, and N2_out, the noise density of everything else at the output.
+def noise_record(folder, Rs):
+    """The schematic macro's own NF, and its stage one's F1 from the .noise at X, kept for the record only.
 
-    F1 = 1 + N1(X) / (4 k T0 Rs |V(X)/EMF|^2), with the gain from that run.
-    The source resistor is noiseless in the runs, so its 290 K noise is
-    taken here, and the schematic's own NF is returned for the record.
+    F1 = 1 + N1(X) / (4 k T0 Rs |V(X)/EMF|^2), with the gain from that run. The
+    source resistor is noiseless in the runs, so its 290 K noise is taken here.
+    Neither figure enters the model, which takes its noise from the device densities.
     """
     at_x, _, gain_x = _device_noise(folder / "noise_x.raw")
     at_out, total_out, gain_out = _device_noise(folder / "noise_out.raw")
@@ -135,12 +135,57 @@ def noise_parameters(folder, Rs):
         if not any(STAGE_TWO_NOISE.match(name) for name in densities):
             raise SimulationError(f"{source}: no stage-two device among the noise sources")
 
-    N1_X = sum(value for name, value in at_x.items() if stage_one(name))
-    N2_out = sum(value for name, value in at_out.items() if not stage_one(name))
     source = 4 * K_BOLTZMANN * T0 * Rs
-    parameters = {"F1": 1 + N1_X / (source * gain_x), "N2_out": N2_out}
-    schematic_nf_db = 10 * math.log10(1 + total_out / (source * gain_out))
-    return parameters, schematic_nf_db
+    N1_X = sum(value for name, value in at_x.items() if stage_one(name))
+    referred = {name: value / (source * gain_out) for name, value in at_out.items()}
+    return {
+        "schematic_nf_db": 10 * math.log10(1 + total_out / (source * gain_out)),
+        "schematic_nf1_db": 10 * math.log10(1 + N1_X / (source * gain_x)),
+        "schematic_noise_share": dict(sorted(referred.items(), key=lambda item: -item[1])[:24]),
+    }
+
+
+def device_biases(values, parameters, suffixes):
+    """Terminal voltages of each device in the macro, for its noise run alone.
+
+    BSIM4 gives them across the channel, inside the diffusion resistors, so the drain
+    current's drop on those is added back at the terminals.
+    """
+    biases = {}
+    for suffix in suffixes:
+        get = {quantity: values[vector_name(suffix, quantity)] for quantity in ("vgs", "vds", "vbs", "id")}
+        source_drop = get["id"] * parameters[f"Rsource{suffix}"]
+        drain_drop = get["id"] * parameters[f"Rdrain{suffix}"]
+        biases[suffix] = {"vgs": get["vgs"] + source_drop, "vds": get["vds"] + source_drop + drain_drop,
+                          "vbs": get["vbs"] + source_drop}
+    return biases
+
+
+ALONE_TOLERANCE = 0.01
+
+
+def drain_noise(folder, printed, parameters, suffixes):
+    """S_id of each device, A^2/Hz at f0, from its run alone; its current there must match the macro's."""
+    densities = {}
+    for suffix in suffixes:
+        name = suffix.lower()
+        alone, macro = abs(printed[f"alone{name}_id"]), abs(parameters[f"Id{suffix}"])
+        if abs(alone - macro) > ALONE_TOLERANCE * macro:
+            raise SimulationError(f"device {suffix} alone draws {alone:.4g} A against {macro:.4g} A "
+                                  f"in the macro, so it is not at the macro's operating point")
+        path = folder / f"drain_noise_{name}.raw"
+        try:
+            data = read_raw(path)
+        except MeasurementError as error:
+            raise SimulationError(str(error)) from error
+        lowered = {vector.lower(): vector for vector in data.vectors}
+        if "onoise_spectrum" not in lowered:
+            raise SimulationError(f"{path}: no onoise_spectrum")
+        density = abs(data.vectors[lowered["onoise_spectrum"]][0]) ** 2
+        if not density > 0:
+            raise SimulationError(f"{path}: device {suffix} has no drain noise")
+        densities[f"S_id{suffix}"] = density
+    return densities
 
 
 def compression_amplitudes(folder, Rs, f0):

@@ -189,6 +189,10 @@ def inductors():
     return values
 
 
+def wire_names(nets, couplings):
+    return [f"Cw:{net}" for net in nets] + [f"Cw:{a}:{b}" for a, b in couplings]
+
+
 def wire_capacitances(path, nets, couplings, subckt_name="lna_core"):
     """Cw:NET to AC ground, and Cw:A:B for each coupling kept, from the extraction's C lines.
 

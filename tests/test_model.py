@@ -13,7 +13,7 @@ from model.parameters import Parameters
 F0 = 1.227e9
 W0 = eq.omega(F0)
 TERMINALS = "gdsb"
-DEVICES = ("1", "2", "3", "4", "_mixp", "_mixn")
+DEVICES = ("1", "1D", "2", "3", "4", "_mixp", "_mixn")
 
 
 def ideal_device(m, gm, Cgs=0.0):
@@ -33,18 +33,20 @@ def ideal_macro(Rin=50.0, gm1=0.05, Ls=1.4e-9, C_B=8e-12, C1=1.0e-12, R_X=150.0,
     series = Ct * C_B / (Ct + C_B)
     values = {
         "Rs": 50.0, "Lg": 1 / (W0**2 * series) - Ls, "R_Lg": 0.0, "Ls": Ls, "R_Ls": 0.0,
-        "C_B": C_B, "C1": C1, "R_B1": 1e18, "C_V2": 1.0, "R_V2": 1e18,
+        "C_B": C_B, "C1": C1, "R_B1": 1e18, "C_B1": 1.0, "C_V2": 1.0, "R_V2": 1e18,
         "R_X": R_X, "C_X": 1.0,
-        "R_L1": R_L1, "L1": L1, "C_L1": C_L1, "C4": 1.0, "R_G4": 1e18,
+        "R_L1": R_L1, "L1": L1, "C_L1": C_L1, "C4": 1.0, "R_G4": 1e18, "R_G3": 1e18, "C_G3": 1.0,
         "RL_P": RL, "RL_N": RL, "C_OP": 1.0, "C_ON": 1.0,
         "R_mix_bias_p": 1e18, "R_mix_bias_n": 1e18, "R_mix_load_p": 250.0, "R_mix_load_n": 250.0,
+        "T": 300.0,
     }
-    for name in ("R_X", "R_V2", "R_G4", "RL_P", "RL_N", "R_mix_bias_p", "R_mix_bias_n",
+    for name in ("R_X", "R_V2", "R_G3", "R_G4", "RL_P", "RL_N", "R_mix_bias_p", "R_mix_bias_n",
                  "R_mix_load_p", "R_mix_load_n"):
         values[f"Cend_{name}"] = 0.0
-    for m, transconductance, Cgs in (("1", gm1, Ct - C1), ("2", 1e6, 0.0), ("3", gm, 0.0),
+    for m, transconductance, Cgs in (("1", gm1, Ct - C1), ("1D", 0.0, 0.0), ("2", 1e6, 0.0), ("3", gm, 0.0),
                                      ("4", gm, 0.0), ("_mixp", 0.0, 0.0), ("_mixn", 0.0, 0.0)):
         values.update(ideal_device(m, transconductance, Cgs))
+        values[f"S_id{m}"] = 0.0
     values.update({f"Cw:{net}": 0.0 for net in eq.WIRE_NETS})
     values.update({f"Cw:{a}:{b}": 0.0 for a, b in eq.WIRE_COUPLINGS})
     values["Cw:S"] = C_S
@@ -171,6 +173,100 @@ def test_friis_over_two_stages():
 def test_friis_refuses_a_stage_without_gain():
     with pytest.raises(ModelError):
         eq.friis(2.0, 5.0, 0.0)
+
+
+def quiet_stage_one(**changes):
+    """The ideal macro with R_X too large to add noise, so F1 holds only the sources under test."""
+    return ideal_macro(R_X=1e12).updated(**changes)
+
+
+def source_density(p):
+    return 4 * eq.K_BOLTZMANN * eq.T0 * p["Rs"]
+
+
+def stage_one_f1(p):
+    terms, source = eq.stage_one_noise(p, W0)
+    return 1 + sum(terms.values()) / source, terms
+
+
+def test_r_lg_adds_its_ratio_to_rs():
+    # R_Lg sits in series with Rs, so it adds (T/T0) R_Lg/Rs to F1 whatever the match
+    for R_Lg in (1.0, 2.0):
+        F1, _ = stage_one_f1(quiet_stage_one(R_Lg=R_Lg))
+        assert F1 - 1 == pytest.approx(300.0 / eq.T0 * R_Lg / 50.0, rel=1e-6)
+
+
+def test_doubling_r_lg_moves_f1_by_the_computed_amount():
+    # with R_X's noise in, the match slips as R_Lg grows: |i_d/EMF| = gm1/(w Ct (2 Rs + R_Lg))
+    gm1, Ls, R_X, T = 0.05, 1.4e-9, 150.0, 300.0
+    Ct = gm1 * Ls / 50.0
+
+    def by_hand(R_Lg):
+        current = gm1 / (W0 * Ct * (100.0 + R_Lg))
+        return 1 + T / eq.T0 * R_Lg / 50.0 + 4 * eq.K_BOLTZMANN * T / R_X / (source_density(p) * current**2)
+
+    p = ideal_macro(R_X=R_X)
+    single, _ = stage_one_f1(p.updated(R_Lg=1.5))
+    double, _ = stage_one_f1(p.updated(R_Lg=3.0))
+    assert single == pytest.approx(by_hand(1.5), rel=1e-6)
+    assert double - single == pytest.approx(by_hand(3.0) - by_hand(1.5), rel=1e-6)
+    assert double - single > 0.03
+
+
+def test_m1_passes_half_its_drain_noise_at_match():
+    # the source feedback returns half of M1's own noise current when Rin = Rs
+    gm1, Ls, S = 0.05, 1.4e-9, 1e-22
+    Ct = gm1 * Ls / 50.0
+    F1, terms = stage_one_f1(quiet_stage_one(S_id1=S))
+    source_current = gm1 / (W0 * Ct * 100.0)
+    assert F1 - 1 == pytest.approx(S / 4 / (source_density(ideal_macro()) * source_current**2), rel=1e-6)
+    assert terms["M1"] == pytest.approx(S / 4, rel=1e-6)
+
+
+def test_m1d_gm_moves_f1_and_g1_by_the_computed_amount():
+    # a current i_x into LS stands in the gate loop as Z_S i_x, so M1D adds S_id1D |Z_S|^2 / (4 k T0 Rs)
+    gm1, Ls, gm1D = 0.05, 1.4e-9, 6e-3
+    Ct = gm1 * Ls / 50.0
+    S = 4 * eq.K_BOLTZMANN * 300.0 * 2 / 3 * gm1D
+    p = quiet_stage_one()
+    loaded = p.updated(gm1D=gm1D, S_id1D=S)
+    F1, terms = stage_one_f1(loaded)
+    Z_S = 1 / (1 / (1j * W0 * Ls) + gm1D)
+    assert F1 - 1 == pytest.approx(S * abs(Z_S) ** 2 / source_density(p), rel=1e-6)
+    assert terms["M1D"] > 0 and stage_one_f1(p)[0] == pytest.approx(1.0, abs=1e-9)
+
+    # G1 through the whole loop, Rs + Lg + C_B + Z_core, with Z_S now holding M1D
+    jwCt = 1j * W0 * Ct
+    series = Ct * 8e-12 / (Ct + 8e-12)
+    Lg = 1 / (W0**2 * series) - Ls
+    Z_loop = 50.0 + 1j * W0 * Lg + 1 / (1j * W0 * 8e-12) + 1 / jwCt + Z_S * (1 + gm1 / jwCt)
+    G1 = eq.input_network(loaded, W0, 20.0).G1
+    assert G1 == pytest.approx(2 * gm1 / (jwCt * Z_loop), rel=1e-6)
+    assert abs(G1) < abs(eq.input_network(p, W0, 20.0).G1)
+
+
+def test_pair_noise_reaches_the_output_whole_with_x_held():
+    # with X grounded, M3's noise leaves through S into M4 and the tail alike, and -RL i3 + RL i4 = -RL i_n
+    RL, S = 200.0, 1e-22
+    p = ideal_macro(RL=RL).updated(S_id3=S, S_id4=S)
+    two = eq.stage_two(p, W0)
+    terms = eq.stage_two_noise(p, W0, two, Y_source=1e9)
+    assert terms["M3"] == pytest.approx(S * RL**2, rel=1e-6)
+    assert terms["M4"] == pytest.approx(S * RL**2, rel=1e-6)
+    assert terms["RL_P"] == pytest.approx(4 * eq.K_BOLTZMANN * 300.0 / RL * RL**2, rel=1e-6)
+
+
+def test_a_missing_noise_density_is_named():
+    values = dict(ideal_macro())
+    del values["S_id1D"]
+    with pytest.raises(ParameterError, match="S_id1D"):
+        eq.stage_one_noise(Parameters(values, "case"), W0)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_a_non_finite_temperature_is_refused(value):
+    with pytest.raises(ParameterError, match="T"):
+        ideal_macro().updated(T=value)
 
 
 # compression
