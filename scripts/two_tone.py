@@ -56,7 +56,8 @@ def main():
     if run.returncode != 0 or not figures or "iip3_dbm" not in figures:
         sys.exit(f"two_tone at {arguments.corner} failed, see {folder / 'run.log'}")
     lines = [f"Two-tone run at {revision()}, corner {arguments.corner}, {seconds:.0f} s",
-             f"transistor iip3_dbm = {figures['iip3_dbm']:.2f}"]
+             f"transistor iip3_dbm (lower side) = {figures['iip3_dbm']:.2f}, "
+             f"low side {figures['iip3_low_dbm']:.2f}, high side {figures['iip3_high_dbm']:.2f}"]
     lines += [f"{name} = {value:.4f}" for name, value in figures.items()]
     (folder / "result.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

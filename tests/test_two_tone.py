@@ -59,6 +59,40 @@ def test_swapped_tones_and_outputs_read_the_same(case_path):
     assert swapped["f_low_mhz"] == pytest.approx(1226.0)
 
 
+def write_sides(folder, gains, im3_dbc, tones=(LOW, HIGH), level=LEVEL_DBM, span=500e-9, points=40001):
+    """Two tones of unequal gain, each with its own IM3 product at its own level below it."""
+    time = np.linspace(0.0, span, points)
+    peak = math.sqrt(8 * 50.0 * 1e-3 * 10 ** (level / 10))
+    emf = peak * (np.cos(2 * np.pi * LOW * time) + np.cos(2 * np.pi * HIGH * time + 0.3))
+    output = np.zeros_like(time)
+    for tone, product, gain, dbc in ((LOW, 2 * LOW - HIGH, gains[0], im3_dbc[0]),
+                                     (HIGH, 2 * HIGH - LOW, gains[1], im3_dbc[1])):
+        fundamental = gain * peak / 2
+        output += fundamental * np.cos(2 * np.pi * tone * time + 0.7)
+        output += fundamental * 10 ** (dbc / 20) * np.cos(2 * np.pi * product * time - 1.1)
+    write_raw(folder / "two_tone.raw", "time", time,
+              {"v(emf)": emf, "v(rf_outp)": output / 2, "v(rf_outn)": -output / 2})
+    (folder / "two_tone.txt").write_text(f"{tones[0]} {tones[1]} {level}\n")
+
+
+@pytest.mark.parametrize("im3_dbc", [(-50.0, -58.0), (-58.0, -50.0)])
+@pytest.mark.parametrize("tones", [(LOW, HIGH), (HIGH, LOW)])
+def test_each_side_pairs_its_tone_with_its_own_product(case_path, im3_dbc, tones):
+    # unequal gains and products, so a tone read against the other side's product or fundamental fails
+    gains = (18.0, 22.0)
+    write_sides(case_path, gains, im3_dbc, tones=tones)
+    figures = two_tone.measure(case_path)
+    low, high = (LEVEL_DBM - dbc / 2 for dbc in im3_dbc)
+    assert figures["im3_low_dbc"] == pytest.approx(im3_dbc[0], abs=0.01)
+    assert figures["im3_high_dbc"] == pytest.approx(im3_dbc[1], abs=0.01)
+    assert figures["iip3_low_dbm"] == pytest.approx(low, abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(high, abs=0.01)
+    assert figures["gain_low_db"] == pytest.approx(20 * math.log10(gains[0]), abs=0.01)
+    assert figures["gain_high_db"] == pytest.approx(20 * math.log10(gains[1]), abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(min(low, high), abs=0.01)
+    assert figures["iip3_side_spread_db"] == pytest.approx(4.0, abs=0.02)
+
+
 def test_a_window_of_no_whole_beat_fails(case_path):
     write_case(case_path, span=400e-9)
     with pytest.raises(MeasurementError, match="whole period"):

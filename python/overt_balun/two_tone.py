@@ -42,7 +42,10 @@ def measure(folder):
 
     The deck writes both tones (Hz) and each tone's available power (dBm) to
     two_tone.txt, and v(emf), v(rf_outp) and v(rf_outn) to two_tone.raw. Each
-    side takes the IM3 product beside its tone, 2 f_low - f_high below f_low.
+    side takes the IM3 product beside its own tone (2 f_low - f_high below f_low,
+    2 f_high - f_low above f_high) against that tone's output. Both sides are
+    printed, and iip3_dbm is the lower of them, because a circuit with memory
+    need not give equal sides.
     """
     low, high, level = read_tones(folder)
     data = read_raw(folder / "two_tone.raw")
@@ -76,7 +79,8 @@ def measure(folder):
         figures[f"iip3_{name}_dbm"] = sides[-1]
         figures[f"im3_{name}_dbc"] = im3_dbc
         figures[f"gain_{name}_db"] = 20 * np.log10(fundamental / (source / 2))
-    figures["iip3_dbm"] = float(np.mean(sides))
+    figures["iip3_dbm"] = float(min(sides))
+    figures["iip3_side_spread_db"] = float(abs(sides[0] - sides[1]))
     figures["tone_dbm"] = level
     figures["f_low_mhz"] = low / 1e6
     figures["f_high_mhz"] = high / 1e6
