@@ -11,6 +11,7 @@ from .errors import ModelError
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
+# The model's IP1dB is this rule for a memoryless cubic, never a compression run of its own.
 IP1DB_BELOW_IIP3_DB = 9.6
 ONE_DB_SQUARED = (1 - 10 ** (-1 / 20)) / 0.75
 FIT_MARGIN_DB = 10.0

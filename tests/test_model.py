@@ -245,6 +245,15 @@ def test_m1d_gm_moves_f1_and_g1_by_the_computed_amount():
     assert abs(G1) < abs(eq.input_network(p, W0, 20.0).G1)
 
 
+def test_m2_noise_leaves_through_the_capacitance_at_d1():
+    # with M1's drain ideal, d1 holds C_d1 alone against g2 = gm2, so M2 passes jw C_d1/(gm2 + jw C_d1)
+    gm2, C_d1, S = 0.05, 0.6e-12, 1e-22
+    p = quiet_stage_one(gm2=gm2, Cjd1=C_d1, S_id2=S)
+    terms, _ = eq.stage_one_noise(p, W0)
+    jwC = 1j * W0 * C_d1
+    assert terms["M2"] == pytest.approx(S * abs(jwC / (gm2 + jwC)) ** 2, rel=1e-6)
+
+
 def test_pair_noise_reaches_the_output_whole_with_x_held():
     # with X grounded, M3's noise leaves through S into M4 and the tail alike, and -RL i3 + RL i4 = -RL i_n
     RL, S = 200.0, 1e-22
@@ -382,6 +391,47 @@ def test_saved_parameters_round_trip(tmp_path):
 def test_a_zero_resistor_is_refused():
     with pytest.raises(ModelError, match="R_X"):
         eq.evaluate(ideal_macro().updated(R_X=0.0), F0)
+
+
+# netlists
+
+def test_the_schematic_itself_runs_without_wire_capacitance(case_path):
+    from model import bench
+    path = case_path / "cells.spice"
+    path.write_text(netlist.CORE.read_text())
+    values, kind = bench.wires(path)
+    assert kind == "schematic"
+    assert set(values) == set(netlist.wire_names(eq.WIRE_NETS, eq.WIRE_COUPLINGS))
+    assert not any(values.values())
+
+
+def test_an_edited_core_without_capacitors_still_needs_its_extraction(case_path):
+    from model import bench
+    path = case_path / "cells.spice"
+    path.write_text(netlist.CORE.read_text().replace("w=5.73 l=1.6", "w=5.73 l=3.2"))
+    with pytest.raises(SimulationError, match="extraction"):
+        bench.wires(path)
+
+
+def test_device_biases_add_the_diffusion_drops():
+    from model import extract
+    values = {"op1_vgs": 0.70, "op1_vds": 0.25, "op1_vbs": -0.01, "op1_id": 2e-3}
+    biases = extract.device_biases(values, {"Rsource1": 0.5, "Rdrain1": 1.0}, ["1"])["1"]
+    assert biases["vgs"] == pytest.approx(0.701)
+    assert biases["vds"] == pytest.approx(0.253)
+    assert biases["vbs"] == pytest.approx(-0.009)
+
+
+def test_the_drain_noise_deck_holds_each_device_at_its_bias():
+    from model import decks
+    biases = {suffix: {"vgs": 0.7, "vds": 0.3, "vbs": -0.1} for suffix, *_ in decks.DEVICES}
+    text = decks.device_noise_deck("header.spice", biases, 1.227e9)
+    for suffix, *_ in decks.DEVICES:
+        name = suffix.lower()
+        assert f"Vd_{name} nd_{name} 0 dc 0.3" in text
+        assert f"H_{name} hn_{name} 0 Vd_{name} 1" in text
+        assert f"noise v(hn_{name}) vg_{name} lin 1 1.227e+09 1.227e+09" in text
+    assert "Xn_1d nd_1d ng_1d 0 nb_1d sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=12" in text
 
 
 # band
