@@ -107,23 +107,26 @@ def rows_table(rows, values, netlists, drawn, caption, schematic=False):
     return "\n".join(lines)
 
 
-# the model bench's figure beside each row that it predicts
+# the model bench's figure beside each row that it predicts, in each band
 MODEL_FIGURES = {
     "gain": "model_gain_db", "nf": "model_nf_db", "nf_typical": "model_nf_db", "s11": "model_s11_db",
-    "imbalance": "model_imbalance_db", "phase_error": "model_phase_error_deg", "ip1db": "model_ip1db_dbm",
+    "imbalance": "model_imbalance_db", "phase_error": "model_phase_error_deg", "ip1db": "model_ip1db_rule_dbm",
 }
+MODEL_FIGURES.update({f"{row}_l1": figure for row, figure in list(MODEL_FIGURES.items())})
 DS_START, DS_END = ".. results start", ".. results end"
 
 
 def model_figures(model_runs):
-    """The model's printed figures at each corner, from the model bench's command logs."""
-    figures = defaultdict(dict)
+    """The model's printed figures at each corner and band, from the model bench's command logs."""
+    figures = {}
     for corner in CORNERS:
-        log = Path(model_runs) / corner / "command.log"
-        if not log.is_file():
-            raise SystemExit(f"{log} is missing; the datasheet table needs the model bench at every corner")
-        printed = read_figures(log)
-        figures[corner] = {name: printed[name] for name in MODEL_FIGURES.values() if name in printed}
+        for band, pattern in ((0, corner), (1, f"{corner}_band_1*")):
+            logs = sorted(Path(model_runs).glob(f"{pattern}/command.log"))
+            if len(logs) != 1:
+                raise SystemExit(f"{model_runs}/{pattern}: {len(logs)} model logs; the datasheet table needs "
+                                 f"the model bench at every corner in both bands")
+            printed = read_figures(logs[0])
+            figures[(corner, band)] = {name: printed[name] for name in MODEL_FIGURES.values() if name in printed}
     return figures
 
 
@@ -145,9 +148,10 @@ def datasheet_table(models_csv, schematic_csv, model_runs, caption):
                 continue
             figure = MODEL_FIGURES.get(row)
             if figure:
-                if figure not in model[corner]:
-                    raise SystemExit(f"the model bench printed no {figure} at {corner}")
-                parts.append(f"{model[corner][figure]:.4g}")
+                band = 1 if row.endswith("_l1") else 0
+                if figure not in model[(corner, band)]:
+                    raise SystemExit(f"the model bench printed no {figure} at {corner} in band {band}")
+                parts.append(f"{model[(corner, band)][figure]:.4g}")
             cells.append(" / ".join(parts))
         lines += [f"   * - {label}", f"     - {bound}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(lines)
