@@ -8,7 +8,7 @@
 * gm_bias_break, whose VGS/R loop is opened at Ma's gate. The loop then sees
 * the macro's own beta multiplier, mirror outputs and their loads.
 Xlogic en test_en bias_en bias_en_b det_en det_en_b sel_det sel_det_b sel_mon sel_mon_b vdd 0 mode_logic
-Xbias iref_m1 iref_b2 idet iped ibias_mon bias_en bias_en_b vdd 0 vgs ma_gate gm_bias_break
+Xbias iref_m1 iref_b2 idet iped ibias_mon bias_en bias_en_b sel_mon_b vdd 0 vgs ma_gate gm_bias_break
 Xcore rf_in rf_outp rf_outn ls x s iref_m1 iref_b2 bias_en_b vdd 0 lna_core
 Xls ls 0 inductor l=1.4n q=8
 Xl1 x s inductor l=24n q=4

@@ -47,7 +47,7 @@ Vforce force 0 0.9
 set num_threads=1
 let f0_mhz = f0/1e6
 print f0_mhz
-save v(rf_outp) v(rf_outn) v(emf) v(atest) v(xdut.det_out) i(vsupply) i(vforce) l.xdut.xls.l1#branch
+save v(rf_outp) v(rf_outn) v(emf) v(atest) v(xdut.det_out) i(vsupply) i(vforce) l.xdut.xl1.l1#branch
 save v(xdut.bias_en) v(xdut.bias_en_b) v(xdut.det_en) v(xdut.det_en_b)
 save v(xdut.sel_det) v(xdut.sel_det_b) v(xdut.sel_mon) v(xdut.sel_mon_b)
 tran 100n 80u
@@ -68,13 +68,16 @@ meas tran emf_c integ emf_cos from=$&window_start to=$&burst_end
 meas tran emf_s integ emf_sin from=$&window_start to=$&burst_end
 let gain_db = 10*log10((out_c^2 + out_s^2)/(emf_c^2 + emf_s^2))
 
-* mode checks over the last 0.5 us of each dwell
+* mode checks over the last 0.5 us of each dwell, and the branch's peak over the whole dwell
 * modes: 0 off, 1 bias monitor, 2 normal, 3 gain test
 * The branch window is wide on purpose. It tells on from off, and the
 * startup bench holds the current to its tolerance.
-let branch_ma = l.xdut.xls.l1#branch*1e3
+* The stack is read in L1, because Ls also carries M1's reference.
+let branch_ma = -l.xdut.xl1.l1#branch*1e3
 let supply_ma = -i(vsupply)*1e3
 let atest_ua = (i(vforce) + v(atest)/1e6)*1e6
+* The burst swings L1's current by about 0.1 mA, so the peak skips it.
+let burst = (time ge rf_start) and (time le burst_end + 0.1e-6)
 compose check_time values 4e-6 14e-6 18e-6 22e-6 26e-6 36e-6 40e-6 44e-6 48e-6 52e-6 62e-6 66e-6 70e-6 80e-6
 compose check_mode values 0 2 3 1 0 3 2 1 3 0 1 2 0 2
 let mode_errors = 0
@@ -84,6 +87,12 @@ while k lt length(check_time)
   let mode = check_mode[k]
   let window = (time ge (t_end - 0.5e-6)) and (time le t_end)
   let branch = mean(branch_ma*window)/mean(window)
+  let t_start = 0
+  if k gt 0
+    let t_start = check_time[k - 1]
+  end
+  let dwell = (time gt t_start) and (time le t_end) and not burst
+  let peak = vecmax(branch_ma*dwell)
   let supply = mean(supply_ma*window)/mean(window)
   let atest_v = mean(v(atest)*window)/mean(window)
   let atest_i = mean(atest_ua*window)/mean(window)
@@ -105,11 +114,11 @@ while k lt length(check_time)
     let j = j + 1
   end
 
-  * bias and core: off below 10 uA, on from 2.64 to 3.96 mA
+  * bias and core: off below 10 uA, on from 2.64 to 3.96 mA, and no restart above the window
   if mode eq 0
     let errors = errors + (branch gt 0.01) + (supply gt 0.1)
   else
-    let errors = errors + (branch lt 2.64) + (branch gt 3.96)
+    let errors = errors + (branch lt 2.64) + (branch gt 3.96) + (peak gt 3.96)
   end
 
   * detector: DET_OUT idles above 0.25 V and reaches the meter, else held low
@@ -120,17 +129,18 @@ while k lt length(check_time)
   end
 
   * ATEST: 10 uA into the 0.9 V force in monitor, open in off and normal
+  * An open ATEST is held to 5 nA, or 5 mV on the meter alone.
   if mode eq 1
     let errors = errors + (atest_i lt 7) + (atest_i gt 13)
   end
   if (mode eq 0) and (k eq 0)
-    let errors = errors + (abs(atest_v) gt 0.05)
+    let errors = errors + (abs(atest_v) gt 0.005)
   end
   if ((mode eq 0) and (k gt 0)) or (mode eq 2)
-    let errors = errors + (abs(atest_i) gt 0.5)
+    let errors = errors + (abs(atest_i) gt 0.005)
   end
 
-  echo check $&k at $&t_end mode $&mode branch_ma $&branch supply_ma $&supply atest_v $&atest_v atest_ua $&atest_i det_out_v $&det_v errors $&errors
+  echo check $&k at $&t_end mode $&mode branch_ma $&branch peak_ma $&peak supply_ma $&supply atest_v $&atest_v atest_ua $&atest_i det_out_v $&det_v errors $&errors
   if k eq 0
     let atest_off_v = atest_v
   end

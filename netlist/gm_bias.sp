@@ -2,7 +2,7 @@
 
 * The VGS/R loop is opened at Ma's gate, between the ports VGS and MA_GATE,
 * so that its loop gain can be simulated with the rest of the block in place.
-.subckt gm_bias_break IREF_M1 IREF_B2 IDET IPED IMON BIAS_EN BIAS_EN_B VDD VSS VGS MA_GATE
+.subckt gm_bias_break IREF_M1 IREF_B2 IDET IPED IMON BIAS_EN BIAS_EN_B SEL_MON_B VDD VSS VGS MA_GATE
 
 * beta multiplier
 * Each branch runs four units, 22 uA, because the PMOS diode's threshold
@@ -65,17 +65,34 @@ Xoff_startup startup BIAS_EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=
 * core reference outputs
 * Each output sums PTAT units and VGS/R units. Both parts go as 1/R, so the
 * resistor corners alone move every output by -13 and +19%.
-* 460 uA for lna_core's 1:8 mirror, 67 PTAT to 93 VGS/R units. The stack
-* current then rises 7% from ss_cold to ss_hot, as it did with the old mirror,
-* and ff_cold's low resistors leave it 3% inside the branch window.
-Xiref_m1_ptat IREF_M1 ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 W=268 L=1 nf=67 ad=77.72 as=77.72 pd=574.86 ps=574.86
-Xiref_m1_vgs IREF_M1 vgs_gate VDD VDD sky130_fd_pr__pfet_01v8 W=372 L=1 nf=93 ad=107.88 as=107.88 pd=797.94 ps=797.94
+* 420 uA for lna_core's exact 1:8 mirror, 61 PTAT to 85 VGS/R units, the
+* ratio that holds the stack within 5% from ss_cold to ss_hot.
+Xiref_m1_ptat IREF_M1 ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 W=244 L=1 nf=61 ad=70.76 as=70.76 pd=523.38 ps=523.38
+Xiref_m1_vgs IREF_M1 vgs_gate VDD VDD sky130_fd_pr__pfet_01v8 W=340 L=1 nf=85 ad=98.6 as=98.6 pd=729.3 ps=729.3
 * 20 uA
 Xiref_b2_ptat IREF_B2 ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 Xiref_b2_vgs IREF_B2 vgs_gate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
 * 10 uA, 1.1 and 2.2 units once the narrow fingers lose their share
-Ximon_ptat IMON ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.4 L=1 nf=2 ad=1.28 as=1.28 pd=9.96 ps=9.96
-Ximon_vgs IMON vgs_gate VDD VDD sky130_fd_pr__pfet_01v8 W=8.8 L=1 nf=2 ad=2.55 as=2.55 pd=18.76 ps=18.76
+Ximon_ptat imon_drain ptat_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.4 L=1 nf=2 ad=1.28 as=1.28 pd=9.96 ps=9.96
+Ximon_vgs imon_drain vgs_gate VDD VDD sky130_fd_pr__pfet_01v8 W=8.8 L=1 nf=2 ad=2.55 as=2.55 pd=18.76 ps=18.76
+* monitor switch, open while IBIAS_MON is deselected so the 10 uA is not spent
+* in test_mux's pull-down. Its gate sits at VSS when selected, so it runs as a
+* cascode with the mirror's drain about one VSG above ATEST.
+Xmon_switch IMON SEL_MON_B imon_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* restart hold
+* IREF_M1 is held at VSS until vb2 is most of the way up, because IREF_M1
+* returns within nanoseconds of BIAS_EN while vb2 refills through R_V2, and
+* M1's gate would run far ahead of its mirror. IREF_B2 sits within 0.1 V of
+* vb2 while it charges, so it serves as the sense.
+* sinks the whole reference while holding
+Xhold IREF_M1 hold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.1 to 2.2 uA, always on, so power-up starts held
+Xhold_pull hold VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sets the hold within a few ns of BIAS_EN falling, for off pulses too short for the weak pull-up
+Xhold_set hold BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trips at 0.71 to 0.84 of vb2's settled value over the corners
+Xhold_sense hold IREF_B2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * detector outputs, PTAT alone
 * 5.5 uA
@@ -95,10 +112,12 @@ Cw_ptat_gate ptat_gate VSS 15f
 Cw_vgs_gate vgs_gate VSS 15f
 Cw_beta_gate beta_gate VSS 5f
 Cw_vgs vgs VSS 5f
+Cw_imon_drain imon_drain VSS 2f
+Cw_hold hold VSS 2f
 
 .ends gm_bias_break
 
-.subckt gm_bias IREF_M1 IREF_B2 IDET IPED IMON BIAS_EN BIAS_EN_B VDD VSS
+.subckt gm_bias IREF_M1 IREF_B2 IDET IPED IMON BIAS_EN BIAS_EN_B SEL_MON_B VDD VSS
 * loop closed
-Xbody IREF_M1 IREF_B2 IDET IPED IMON BIAS_EN BIAS_EN_B VDD VSS vgs vgs gm_bias_break
+Xbody IREF_M1 IREF_B2 IDET IPED IMON BIAS_EN BIAS_EN_B SEL_MON_B VDD VSS vgs vgs gm_bias_break
 .ends gm_bias

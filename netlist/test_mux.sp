@@ -14,7 +14,8 @@ XNMON IBIAS_MON SEL_MON ATEST VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.
 XPMON IBIAS_MON SEL_MON_B ATEST VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * IBIAS_MON held at VSS while deselected. Floating at VDD, it let the open
 * pfet leak 36 nA into ATEST at 0 V and 10 nA at 0.9 V, ss hot. Held, both
-* read 0.4 nA. The monitor current then flows here, a few mV.
+* read 0.4 nA. gm_bias switches its monitor output off while deselected, so
+* this device carries only leakage.
 XMON_OFF IBIAS_MON SEL_MON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimate
