@@ -702,6 +702,160 @@ Branch current over the resistor corners
    corners within 8% (3.06 mA at ss_cold, 3.56 mA at ff_cold). The fast, hot,
    low-resistor crossing at 1.71 V reads 4.05 mA and 22.8 dB of gain.
 
+Restart
+-------
+
+A short power-down used to overdrive the core. With VDD up, EN low for
+20 ns took the stack from 3.06 to 7.33 mA at ss_hot, a peak of 2.39 times
+its settled value, and 100 ns, 500 ns and 2 us gave 2.27, 1.20 and 1.14
+(startup bench at ss_hot on the schematic, commit 13c96f7 with the hold
+device removed in a scratch copy). IREF_M1
+comes back within nanoseconds of BIAS_EN, while vb2 refills through R_V2
+with only IREF_B2's 20 uA into lna_core's 2 pF. Until vb2 is up M2D cannot
+conduct, IREF_M1 rises towards 1.5 V and M1 restarts with far too much gate
+drive.
+
+gm_bias now holds IREF_M1 at VSS until vb2 is most of the way up. The hold
+device (Xhold, W 2 um) is driven by a node that a weak, always-on long pfet
+pulls up and a sense nfet on IREF_B2 pulls down. IREF_B2 sits within 0.1 V
+of vb2 while vb2 charges, because R_V2 is about 4.9 kohm, so the sense
+sees vb2 without touching lna_core. A small pfet on BIAS_EN (Xhold_set)
+sets the node within a few nanoseconds of power-down, so a 20 ns pulse
+starts held too. Nothing flows in off mode, because IREF_B2 is low then, and
+the pull-up draws 1.1 to 2.2 uA in normal mode. The trip point (the hold
+node at half the supply, from a DC sweep of the sense and pull-up at each
+corner) against vb2's settled value from the operating point:
+
+========  ===========  ==============  =====
+Corner    Trip (V)     vb2 settled (V) Ratio
+========  ===========  ==============  =====
+tt        0.876        1.075           0.81
+ss_hot    0.904        1.075           0.84
+ss_cold   0.811        1.138           0.71
+ff_cold   0.839        1.066           0.79
+========  ===========  ==============  =====
+
+The startup bench keeps settle_us as before (the branch current within 2%
+from the supply ramp and from EN) and adds EN-low pulses of 20 ns, 100 ns,
+500 ns and 2 us with VDD up, each followed by at least 5.5 us. A chain of
+pulse sources puts a breakpoint every 5 ns from each EN-low edge to 2 us
+after EN returns, so the peak is read at that step while the rest of the
+run stays coarse. restart_peak is the largest stack current over its
+settled value over all four pulses, and a project row holds it to 1.3 at
+every corner. gate_settle_us is the pair's gate node (gate_bias) back within
+5 mV after EN returns, a figure of its own with a 6 us target. One corner
+takes about 30 s on one core.
+
+================  =====  ======  =======  =======
+Figure            tt     ss_hot  ss_cold  ff_cold
+================  =====  ======  =======  =======
+settle_us         1.87   2.11    2.01     1.93
+restart_peak      1.000  1.000   1.000    1.000
+gate_settle_us    2.46   3.31    2.86     1.84
+================  =====  ======  =======  =======
+
+These are ``signoff sim signoff/overt_balun.toml startup --schematic`` runs
+at commit 13c96f7. At 1.55 V and ss_cold the 20 samples of
+startup_low_supply settle in 2.19 to 2.38 us, and their restart peaks read
+1.000 to 1.022.
+
+In the 20 ns case at ss_hot the hold node reaches 1.68 V within 5 ns of
+BIAS_EN falling, IREF_M1 stays below 0.06 V while it is held, vb2 passes
+0.96 V about 300 ns after EN returns, and the stack then rises to its
+settled value in about 0.7 us without overshoot. The stack itself stops
+within 20 ns of EN falling, because vb2 is pulled down and M2 opens the
+branch.
+
+The function bench now takes the largest stack current over each whole on
+dwell as well as the end of each dwell, and holds it to the window's top,
+3.96 mA. Its own 20 ns TEST_EN pulse in monitor mode is a restart too. The
+stack is read in L1, because Ls now carries M1's reference as well. The RF
+burst swings L1's current by about 0.1 mA, so the peak skips the burst. A
+logic edge moves the stack by about 0.07 mA for a nanosecond, which sets
+the highest peak at ff_cold (3.936 mA in the gain-test dwell).
+
+Mirror against the board
+------------------------
+
+M1D's source is on LS beside M1's, so Ls's DC drop is common to both and
+the 1:8 ratio is exact. The lumped Ls takes its DC resistance as the
+parameter ls_rdc, which defaults to its Q-8 series value at 1.227 GHz
+(1.349 ohm), so every bench reads as before. The loss above ls_rdc sits
+across 100 nH, 770 ohm at f0, so it acts at f0 and vanishes at DC.
+
+With the exact ratio the old reference put the stack at 3.67 mA at tt. We
+cut IREF_M1 from 67 PTAT and 93 VGS/R units to 61 and 85, which keeps their
+ratio and so the shape over temperature. The stack then sits as follows,
+with Ls's DC resistance at its Q-8 value and at 0.1 ohm (sp bench,
+schematic, commit 13c96f7, the 0.1 ohm runs with ``--at ls_rdc=0.1``):
+
+===========  ============  =============  ======
+Corner       Q-8 (mA)      0.1 ohm (mA)   Change
+===========  ============  =============  ======
+tt           3.362         3.363          +0.06%
+ss_hot       3.064
+ss_cold      2.931
+ff_cold      3.862         3.867          +0.11%
+===========  ============  =============  ======
+
+Before the ratio was corrected the same change moved the stack by +7.4% at
+tt and +10% at ff_cold. The ff_cold stack is set 2.5% below the window's
+top rather than back at its old 3.76 mA, because the mismatch spread at
+ss_cold needs the lower edge's margin. A project row holds the ff_cold
+stack with 0.1 ohm between 2.64 and 3.96 mA.
+
+M1D's drain noise now enters at LS. At ss_hot the noise figure reads
+3.81 dB at L2 and 6.37 dB at L1 with M1D on VSS (commit c7fab25), 3.78 and
+6.26 dB with M1D on LS and the old reference (commit c34c206, 3.67 mA at
+tt), and 3.96 and 6.52 dB with the resized reference (commit 13c96f7). So
+the move and the resize cost 0.15 dB in each band against c7fab25, of
+which the lower stack is part. The L1 figures are of the core without its
+band banks. All are noise bench runs on the schematic.
+
+Phase margin of the bias loop, supply rejection, power and spread after the
+resize (schematic, commit 13c96f7):
+
+=========================  =====  ======  =======  =======
+Figure                     tt     ss_hot  ss_cold  ff_cold
+=========================  =====  ======  =======  =======
+Bias-loop phase margin     79.9   74.0    92.4     85.7
+psrr (dB)                  -14.4  -15.0   -14.6    -13.4
+Power (mW)                 7.00
+=========================  =====  ======  =======  =======
+
+The stack's sigma over mean at ss_cold is 3.21% over the row's 20 samples
+(2.767 to 3.105 mA), and the function bench reports no error in any of
+them. Input compression reads -21.91, -22.94, -22.48 and -21.33 dBm at tt,
+ss_hot, ss_cold and ff_cold (p1db bench, schematic), against -21.5,
+-22.5, -21.7 and -20.9 dBm before the resize with lna_core extracted. psrr at ff_cold reads -13.11 dB at commit c34c206
+already, so its margin to the -13 dB row was lost by moving M1D and not by
+the resize.
+
+ATEST
+-----
+
+gm_bias's IBIAS_MON output now goes through a pfet switch (Xmon_switch) on
+the mirror's drain side, driven by SEL_MON_B from mode_logic, so its 10 uA
+is no longer spent in test_mux's pull-down in normal and gain-test modes.
+The switch's gate sits at VSS when selected, so it runs as a cascode with
+the mirror's drain about one VSG above ATEST. test_mux keeps its pull-down,
+so IBIAS_MON never floats.
+
+The design's own leak at ss_hot, the worst corner, in the function bench
+(schematic, commit 13c96f7): in off mode after power-up, on the meter
+alone, ATEST reads 2.67 mV. That is mostly charge from the supply ramp
+still decaying through the meter's 10 us time constant, since tt and
+ss_cold read 2.48 and 2.45 mV. With the tester's 0.9 V force in off and
+normal modes, ATEST draws -0.46 nA. The open-ATEST checks are therefore
+held at 5 nA and 5 mV, where they were 0.5 uA and 50 mV.
+
+Two runs at ss_hot on scratch copies test the tighter checks. With test_mux's
+pull-down removed alone, the bench reports no error (-0.18 nA in normal
+mode), because the switched-off mirror no longer drives IBIAS_MON towards
+VDD. With the pull-down removed and the mirror output wired straight to
+IBIAS_MON again, as before either fix, it reports 4 errors: 9.67 nA in each
+normal dwell against 5 nA. The old 0.5 uA check passed that leak.
+
 Bias loop
 ---------
 
@@ -960,6 +1114,114 @@ The model's planted fault
    stopped on the LVS mismatch of XCB's area. The fault entry reruns the
    model row alone.
 
+Model noise from the device densities
+   The model's noise figure is now built from each source's own density,
+   carried along the signal path by the same equations that give the gain.
+   Each model device (M1, M1D, M2, M3, M4 and both mixer devices) is simulated
+   alone at the terminal voltages that it has in the macro, with its drain
+   held, and a ``.noise`` run reads its short-circuit drain noise at f0. We
+   use that density as it is, not gamma times gm, because the kit's BSIM4
+   noise (``tnoimod = 1``) also holds body-resistance and 1/f parts that a
+   gamma would miss. At tt, M1's density is 1.69 times 4kT·gm1. BSIM4
+   reports its terminal voltages inside the diffusion resistors, so the deck
+   adds the drain current's drop on those back. Each device alone then draws
+   its current in the macro to better than 0.1% at tt. The resistors
+   contribute 4kTR at the run's temperature (R_Lg, R_Ls, R_B1, R_X, the loads,
+   R_L1's loss, both pair gate resistors and the mixer bias resistors).
+
+   Stage one's noise factor is taken from the short-circuit currents into X.
+   Every source in front of M1's drain (R_Lg, R_Ls, R_B1, M1D and M1
+   itself) enters as a voltage or a current in M1's gate loop, and a current
+   into LS (from R_Ls or M1D) acts in that loop as Z_S times itself. The
+   cascode's alpha then takes M1's drain current to X. M1D's source is on LS,
+   so it loads LS with its gm (divided by 1 + gm1D/Y_ref, because its gate
+   is held by C_B1 alone), and that load is also in Zin, S11 and G1. Stage
+   two's noise is taken with X grounded, and the current that the pair pushes
+   into X is then applied through stage one's output admittance and the
+   pair's gain. The two stages are joined by Friis, with stage two's noise
+   factor taken from a source of stage one's output impedance.
+
+   Two named terms were missing from the first closed form. M2's channel
+   noise leaves through d1's whole admittance, C_d1 together with M1's drain,
+   which is degenerated by LS and fed back through Cgd1, and not through C_d1
+   alone. This raised M2's share of F - 1 from 0.010 to 0.034 at tt against
+   0.033 in the macro's own ``.noise``. R_G4's noise reaches the outputs
+   through M4's gate (0.009 against 0.008). We also take stage one's noise
+   with X shorted and not open. On an open X, M2's drain conductance shares
+   R_X's current differently from M1's, so R_X read 0.096 where the macro
+   reads 0.078. With X shorted it reads 0.078.
+
+   The macro's own ``.noise`` is still run on the schematic in the same bench.
+   It is kept in each run's record beside the model's term-by-term shares,
+   and no figure of it enters the model. The model reads 0.01 to 0.06 dB
+   below the noise bench at every corner and band. Most of the gap is M1's
+   term, 3 to 9% below the macro's and largest at L1, which we have not
+   traced. M1D on LS costs 0.12 dB of NF and 0.19 dB of gain at L2, and
+   0.11 dB of each at L1 (the model at tt with M1D's terms removed).
+
+   .. list-table:: NF (dB), the model bench against the noise bench, both on the schematic
+      :header-rows: 1
+
+      * - Corner
+        - Model, L2
+        - Noise bench, L2
+        - Model, L1
+        - Noise bench, L1
+      * - tt
+        - 2.510
+        - 2.527
+        - 4.055
+        - 4.096
+      * - ss_hot
+        - 3.758
+        - 3.782
+        - 6.230
+        - 6.257
+      * - ss_cold
+        - 1.941
+        - 1.967
+        - 3.464
+        - 3.519
+      * - ff_cold
+        - 1.741
+        - 1.749
+        - 2.605
+        - 2.643
+
+   The model's figures are from ``signoff sim signoff/overt_balun.toml model
+   --corner CORNER --schematic`` at commit fb6e651. The noise bench's figures
+   are from ``signoff sim signoff/overt_balun.toml noise --corner CORNER
+   --schematic`` on the netlists of commit c34c206, which fb6e651 leaves as
+   they are. model_agreement then reads 0.14, 0.19, 0.17 and 0.08 dB at L2
+   and 0.13, 0.18, 0.18 and 0.07 dB at L1 (tt, ss_hot, ss_cold, ff_cold,
+   schematic core).
+
+Model runs on the schematic
+   A netlist whose lna_core has no capacitors is taken as the schematic, with
+   no wire capacitance, only when that lna_core is the schematic's line for
+   line. Any other netlist without capacitors still stops the bench, so an
+   extraction that has lost its capacitors cannot pass as a schematic.
+
+The model's IP1dB is a rule
+   The model prints its 1 dB point as model_ip1db_rule_dbm, which is IIP3
+   less 9.6 dB, the rule for a memoryless cubic. It is not a compression
+   figure of its own. On the extracted core the rule read 0.70, 0.03, 0.88
+   and 0.93 dB above the p1db bench at tt, ss_hot, ss_cold and ff_cold (the
+   design review's fourth round, at main c7fab25). model_iip3 is the model's
+   own figure and is never measured on the transistors.
+
+Two-tone reduction, side by side
+   The two-tone reduction pairs each tone with the IM3 product beside it
+   (2 f_low - f_high with f_low, 2 f_high - f_low with f_high) and prints
+   the IIP3 of each side. iip3_dbm is now the lower side, not the mean,
+   and iip3_side_spread_db gives the difference. The earlier tests all had
+   equal sides, so a tone read against the other side's product would have
+   passed. The new test gives the tones unequal gains and products 8 dB
+   apart, in both orders of the tone file and with either product the
+   stronger. Swapping the products, or the tones, between the sides fails
+   four of its cases (checked on a patched copy of the reduction).
+   ``make two-tone`` has not been rerun with the new reduction.
+
 Benches
 -------
 
@@ -1028,6 +1290,35 @@ p1db levels read before they settled
         - -22.57
         - -22.80
         - -22.81
+
+Frequency rows read the L1 runs
+   Every deck prints the frequency that it ran at, but only the model bench
+   used to check its own. A deck that slipped back to a literal 1.227 GHz
+   would let every L1 row read the L2 figure and pass. Project rows now hold
+   f0_mhz between 1575.4 and 1575.5 MHz in the L1 runs of every bench that
+   has L1 rows (sp, noise, p1db, detector, test_mode, function and model),
+   read from the same runs. To show that they catch such a slip, we ran a
+   copy of the sp deck with ``.param f0=1.227e9`` and ``.csparam f0=1.227e9``
+   after the fixture, from a copy of the configuration (``signoff sim ... sp
+   --corner tt --schematic --at band=1``, at commit c34c206). f0_sp_l1
+   missed at 1227 MHz, while gain_l1, s11_l1, stability_l1, imbalance_l1,
+   phase_error_l1 (1.66 degrees, the L2 figure) and their mismatch rows all
+   passed. The frequency still does not prove the band state, which comes
+   with the banks.
+
+Sampled rows in the tables
+   The table writer used to read only rows named ``_mismatch`` and put them
+   under tt, so stack_spread, startup_low_supply and the L1 mismatch rows
+   were blank in the datasheet (phase_error_mismatch_l1 among them, while it
+   failed), and function_modes_mismatch, run at ss_cold, stood under tt. It
+   now reads each entry's place as signoff writes it (corner, conditions such
+   as vdd=1.55, sample number or statistic) and prints it under its corner,
+   as the worst of its samples or with the statistic it is judged by. A unit
+   test feeds it one entry of each form. The datasheet's test-mode example
+   is written by the same script from the detector run at tt and the
+   constant in ``bench/detector_constant.sp``, and a unit test holds the
+   datasheet's constant to the deck's (the example used 0.5138 against the
+   deck's 0.4757, which read the gain 0.33 dB low).
 
 Crossings
 ---------

@@ -352,3 +352,135 @@ but fourteen faults were shown that no sign-off check sees.
      - medium
      - The row holds what the psrr bench shows after the fix.
      - As 21.
+
+The repaired core read for silicon and for its mode changes
+-----------------------------------------------------------
+
+The repaired design was read once more with the readers' own decks, on the
+circuits and their waveforms, the drawn core and its extraction, and the
+model, measurement code and documents. No row of the specification failed,
+but twelve faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - With VDD up, EN low for 20 ns took the stack from 3.13 to 7.34 mA at
+       ss_hot and from 3.76 to 11.2 mA at ff_cold for about 0.5 us. IREF_M1
+       came back at once while vb2 refilled about 20 times slower, so M2D
+       could not conduct and M1 restarted with too much gate drive. The
+       function bench's own 20 ns TEST_EN pulse did the same unseen.
+     - medium
+     - gm_bias holds IREF_M1 at VSS until a sense device on IREF_B2 sees
+       vb2 most of the way up, so M1's gate never runs ahead of its mirror
+       after any off time.
+     - The startup bench's EN-low pulses of 20 ns, 100 ns, 500 ns and 2 us
+       and the project row restart_peak (at most 1.3, every corner); the
+       function bench reads the largest branch current over each whole
+       dwell.
+   * - 33
+     - M1's source sat on LS and M1D's on VSS, so the mirror read 7.3 to
+       7.5 through Ls's DC drop. With 0.1 ohm of DC resistance in Ls the
+       stack rose 7 to 10%, past the branch window at ff_cold.
+     - medium
+     - M1D's source on LS in M1's own rows, the reference resized for the
+       exact ratio, and Ls's DC resistance a parameter of the lumped model
+       with its loss at f0 kept.
+     - The project row stack_low_ls_resistance (sp.stack_ma at ff_cold with 0.1 ohm,
+       inside the branch window), and the design notes' stack change
+       between 0.1 ohm and the Q-8 value at tt and ff_cold.
+   * - 34
+     - The layout took 2x of the kit's current-density limits, which are
+       given at Tj = 90 C. Black's law asks 2.7 to 3.3x at 125 C for the
+       same life, and eleven branch segments sat at exactly 2x.
+     - medium
+     - Every DC-branch segment sized against the limit derated to 125 C
+       (n = 2, Ea = 0.85 eV, 3.30x), with wider VDD and X routes and a
+       met3 strap over the S band.
+     - scripts/em_table.py, which reads at least 1 on every branch segment
+       against the derated limit.
+   * - 35
+     - The model's NF agreed with the transistors by construction: F1 and
+       stage two's output noise were the macro's own ``.noise`` grouped by
+       stage.
+     - medium
+     - Each stage's noise factor in closed form from its sources'
+       densities.
+     - A unit test in which doubling R_Lg moves F1 by the computed amount,
+       and the model's NF beside the transistors' at every corner in the
+       datasheet.
+   * - 36
+     - Every deck printed f0_mhz, but nothing read it outside the model
+       bench, so a deck back on a literal 1.227 GHz would let every L1 row
+       read the L2 figure.
+     - medium
+     - Project rows hold f0_mhz between 1575.4 and 1575.5 in the L1 runs
+       of every bench that has L1 rows.
+     - Those rows. A recorded run with the sp deck's f0 fixed at 1.227 GHz
+       fails f0_sp_l1 while every other L1 row of that run passes (design
+       notes).
+   * - 37
+     - The open-ATEST checks flagged only 0.5 uA and 50 mV, while the leak
+       before the pull-down was 36 nA, and IBIAS_MON's 10 uA flowed into the
+       pull-down in normal and gain-test modes.
+     - low
+     - gm_bias's monitor output is switched off on its drain side while
+       deselected, test_mux keeps its pull-down, and the function bench
+       holds an open ATEST to 5 nA and 5 mV in off and normal modes.
+     - The function bench at every corner. Two recorded runs at ss_hot:
+       with the pull-down alone reverted it reports no error, because the
+       switched-off output no longer drives IBIAS_MON; with the pull-down
+       and the switch both reverted it reports 4 errors (9.67 nA in each
+       normal dwell).
+   * - 38
+     - The datasheet's table dropped or misplaced sampled rows, its test
+       example used a superseded constant, and several figures came from
+       superseded runs.
+     - medium
+     - Each sampled entry keeps its corner and statistic, the example is
+       written from the run with the deck's constant, and the figures are
+       taken from the landed run.
+     - Unit tests of the table writer on a small values file with one
+       entry of each form, and of the example's constant against the deck.
+   * - 39
+     - The f0 rows prove the frequency, not the band state: with the banks
+       in L2 state most L1 rows still pass.
+     - medium
+     - Each deck prints the band state that its circuit saw, held by rows
+       at band = 0 and band = 1.
+     - Not built yet: it comes with the banks.
+   * - 40
+     - With M1D's source on LS, LS carries 9/8 of the stack, about 5.0 mA at
+       the fast, low-resistor crossing, against the 4.4 mA that LS was
+       sized for.
+     - medium
+     - LS and its straps sized at their own current, and M1D's new
+       connection for about 0.56 mA.
+     - scripts/em_table.py with the LS rows at their own current.
+   * - 41
+     - M1D on LS adds its drain noise at LS, about 0.1 dB of NF at ss_hot,
+       and the model had no term for it.
+     - low
+     - F1's closed form includes M1D's drain noise at LS.
+     - The noise bench at ss_hot in both bands, and a model unit test in
+       which M1D's gm moves F1 by the computed amount.
+   * - 42
+     - Folding the pair's gate node into the start-up figure would break
+       the 2 us target of the branch current's settling.
+     - low
+     - startup.settle_us stays on the branch current, and the gate node's
+       settling within 5 mV is a figure of its own.
+     - The startup bench prints both at every corner.
+   * - 43
+     - The model's 1 dB rule reads 0.0 to 0.9 dB above the extracted p1db
+       row, not 0.7 to 0.9 dB.
+     - low
+     - The datasheet labels the model's IP1dB as IIP3 less 9.6 dB and
+       gives its offset from the run's values.
+     - A read of the datasheet against the run's values.csv.
