@@ -4,6 +4,8 @@ import math
 
 import gdstk
 
+from currents import DERATE
+
 GRID = 0.005
 
 # drawing layers (layer, datatype)
@@ -40,9 +42,9 @@ WIDTH = {LI: 0.17, MET1: 0.14, MET2: 0.14, MET3: 0.3, MET4: 0.3}
 SPACE = {LI: 0.17, MET1: 0.14, MET2: 0.14, MET3: 0.3, MET4: 0.3}
 
 # Electromigration limits from the kit's techlef (DCCURRENTDENSITY AVERAGE at Tj 90 C), in mA per um of
-# width for a metal and mA per cut for a via. The techlef gives none for li or licon.
+# width for a metal and mA per cut for a via, each divided by DERATE where used. The techlef gives none
+# for li or licon.
 EM_LIMIT = {MET1: 2.8, MET2: 2.8, MET3: 6.8, MET4: 6.8, MCON: 0.36, VIA1: 0.29, VIA2: 0.48, VIA3: 0.48}
-EM_MARGIN = 2.0         # the limits hold at 90 C and the specification runs to 125 C
 
 # cut between a metal and the one above: size, spacing, enclosure below and above.
 # Each enclosure is the larger of the kit's two, taken on every side.
@@ -59,13 +61,13 @@ def snap(value):
 
 
 def em_width(layer, current):
-    """Least width of a strap on layer that carries current (mA) with the margin, on the grid."""
-    return round(math.ceil(current * EM_MARGIN / EM_LIMIT[layer] / GRID - 1e-6) * GRID, 3)
+    """Least width of a strap on layer that carries current (mA) at 125 C, on the grid."""
+    return round(math.ceil(current * DERATE / EM_LIMIT[layer] / GRID - 1e-6) * GRID, 3)
 
 
 def em_cuts(cut, current):
-    """Least number of cuts that carry current (mA) with the margin."""
-    return max(1, math.ceil(current * EM_MARGIN / EM_LIMIT[cut] - 1e-9))
+    """Least number of cuts that carry current (mA) at 125 C."""
+    return max(1, math.ceil(current * DERATE / EM_LIMIT[cut] - 1e-9))
 
 
 def rect(cell, layer, x0, y0, x1, y1):

@@ -11,12 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mos  # noqa: E402
 import passives  # noqa: E402
+from currents import LS, SIDE, STACK  # noqa: E402
 from layers import MET1, MET2, MET3, MET4, em_width, pin, rect, snap, via_stack  # noqa: E402
-
-# Highest currents over corners and crossings (mA). Every strap and cut on the DC branch is sized from
-# these, at the kit's limits with EM_MARGIN.
-BRANCH = 4.4                    # M1, M2 and the pair in one stack, through L1 and the loads
-SIDE = BRANCH / 2               # each half of the pair and its load
 
 MIRROR_FINGERS = 6              # M1D's fingers in each M1 row, and M2D's in M2's row
 DUMMIES = 4                     # dummy gates at each end of the cascode's rows
@@ -94,7 +90,7 @@ def draw():
     con = core.place(capacitor("cap_con", 31.5), 128, 179.5, flip=True)
     cop = core.place(capacitor("cap_cop", 31.5), 195, 179.5, mirror=True, flip=True)
 
-    cascode = core.place(mos.cascode(MIRROR_FINGERS, DUMMIES, BRANCH), 81.5, 121.0)
+    cascode = core.place(mos.cascode(MIRROR_FINGERS, DUMMIES, STACK, LS), 81.5, 121.0)
     pair = core.place(mos.balun_pair(SIDE), 165, 120, mirror=True)
     bias = core.place(mos.bias_devices(), 50, 60)
 
@@ -106,10 +102,10 @@ def draw():
     rgf = core.place(resistor("res_rgf", 0.35, 64), 184.6, 74.6)
     rg4 = core.place(resistor("res_rg4", 0.69, 4), 151, 114)
     rg3 = core.place(resistor("res_rg3", 0.69, 4), 171.3, 114)
-    # equal loads side by side, symmetric about the pair's centre line
+    # loads side by side, symmetric about the pair's centre line, RL_N the longer
     centre = (box(pair, "outn")[0] + box(pair, "outp")[2]) / 2
-    rln = core.place(resistor("res_rln", 5.73, 3.0, SIDE), snap(centre - 0.62 - 5.73), 133.5)
-    rlp = core.place(resistor("res_rlp", 5.73, 2.4, SIDE), snap(centre + 0.62), 133.5)
+    rln = core.place(resistor("res_rln", 5.73, 3.0, SIDE), snap(centre - 0.62 - 5.73), 134.86)
+    rlp = core.place(resistor("res_rlp", 5.73, 2.4, SIDE), snap(centre + 0.62), 134.86)
 
     # RF_IN: C_B's bottom plate, the one with the larger capacitance to the substrate
     wire(MET3, 0.0, 143.6, box(cb, "bottom")[2], 144.8)
@@ -131,10 +127,10 @@ def draw():
     for index in (0, 1):
         x0, _, x1, y1 = box(cascode, "LS", index)
         wire(MET2, x0, bar[1], x1, y1)
-        via(MET2, MET3, x0, bar[1], x1, bar[3], current=SIDE)
+        via(MET2, MET3, x0, bar[1], x1, bar[3], current=LS / 2)
 
     # X: M2's drains, C_L1, C4 and RX, on met4
-    x_route = (140.2, 140.2 + em_width(MET4, BRANCH))
+    x_route = (140.2, 140.2 + em_width(MET4, STACK))
     wire(MET4, box(cascode, "X")[2], x_route[0], 132.15, x_route[1])
     wire(MET4, 116.0, box(c4, "top")[1], 117.6, x_route[1])
     via(MET1, MET4, *box(rx, "high"))
@@ -144,9 +140,11 @@ def draw():
     via(MET1, MET4, *box(rx, "low"))
     wire(MET4, 113.2, 70.6, 116.23, 76.58)
 
-    # S: the pair's sources and C_L1's bottom plate
+    # S: the pair's sources and C_L1's bottom plate, with a met3 strap over the whole band
     source = box(pair, "S", 1)
     wire(MET2, 148.2, source[1], source[2], source[3])
+    wire(MET3, 148.2, source[1], 149.9, source[3])
+    via(MET2, MET3, 149.9, source[1], box(pair, "S", 0)[2], source[3], current=STACK)
 
     # C_L1 across L1, from X to S
     cl1 = core.place(capacitor("cap_cl1", 17.25), 148, 118, mirror=True)
@@ -189,8 +187,8 @@ def draw():
         wire(MET4, riser[0], low, riser[1], 149.4)
 
     # VDD: loads and RGF on a met3 rail, then on met4 to the pin and the decoupling capacitors
-    rail = (139.3, 139.3 + em_width(MET3, BRANCH))
-    route = em_width(MET4, BRANCH)
+    rail = (139.3, 139.3 + em_width(MET3, STACK))
+    route = em_width(MET4, STACK)
     wire(MET3, 156.5, rail[0], 236.4, rail[1])
     for load, (x0, x1) in ((rln, (157.0, 160.875)), (rlp, (162.115, 165.99))):
         wire(MET1, x0, box(load, "high")[1], x1, rail[1])
@@ -198,12 +196,15 @@ def draw():
     x0, y0, x1, y1 = box(rgf, "high")
     wire(MET1, 184.3, y0, 185.3, y1)
     via(MET1, MET3, 184.3, rail[0], 185.3, y1)
-    via(MET3, MET4, 234.0, rail[0], 236.4, 141.7, current=BRANCH)
-    wire(MET4, 234.0, rail[0], 234.0 + route, 148.0)
-    wire(MET4, 234.0, 148.0 - route, 312.8, 148.0)
-    wire(MET4, 312.8 - route, 70.6, 312.8, 148.0)
-    wire(MET4, 310.8, 70.6, 312.8 - route, 71.8)
-    wire(MET4, 310.8, 144.6, 312.8 - route, 145.8)
+    via(MET3, MET4, 234.0, rail[0], 236.4, 141.7, current=STACK)
+    # The route widens away from the decoupling capacitors, whose capm it must not reach.
+    top = (146.705, 146.705 + route)
+    side = (311.505, 311.505 + route)
+    wire(MET4, 234.0, rail[0], 234.0 + route, top[1])
+    wire(MET4, 234.0, top[0], side[1], top[1])
+    wire(MET4, side[0], 70.6, side[1], top[1])
+    wire(MET4, 310.8, 70.6, side[0], 71.8)
+    wire(MET4, 310.8, 144.6, side[0], 145.8)
 
     # VSS: one met3 plane under the bypass capacitors, and straps from each tap ring
     wire(MET3, 72.0, 0.0, 311.2, 72.2)
@@ -245,10 +246,11 @@ def draw():
     via(MET3, MET4, 65.5, 68.1, 66.5, 69.3)
     wire(MET4, 65.5, 68.1, 78.2, 69.3)
     _, y0, x1, y1 = box(cascode, "vb2")
-    wire(MET2, 74.6, y0, x1, y1)
-    wire(MET2, 74.6, 72.6, 75.6, y1)
-    via(MET2, MET4, 74.6, 72.6, 75.6, 73.8)
-    wire(MET4, 74.6, 68.1, 75.6, 73.8)
+    column = (box(cascode, "g1")[0] - 1.3, box(cascode, "g1")[0] - 0.3)
+    wire(MET2, column[0], y0, x1, y1)
+    wire(MET2, column[0], 72.6, column[1], y1)
+    via(MET2, MET4, column[0], 72.6, column[1], 73.8)
+    wire(MET4, column[0], 68.1, column[1], 73.8)
 
     # IREF_B2: bias devices and RV2
     _, y0, x1, y1 = box(bias, "IREF_B2", 1)
@@ -275,8 +277,8 @@ def draw():
     x0, y0, x1, _ = box(c1, "bottom")
     pin(core.cell, MET3, "LS", x0, y0, x1, y0 + 2.0)
     pin(core.cell, MET4, "X", 104.0, x_route[0], 106.0, x_route[1])
-    pin(core.cell, MET2, "S", 150.0, source[1], 151.0, source[3])
-    pin(core.cell, MET4, "VDD", 312.8 - route, 100.0, 312.8, 102.0)
+    pin(core.cell, MET3, "S", 150.0, source[1], 151.0, source[3])
+    pin(core.cell, MET4, "VDD", side[0], 100.0, side[1], 102.0)
     pin(core.cell, MET3, "VSS", 150.0, 0.0, 160.0, 1.0)
     return core
 

@@ -66,9 +66,13 @@ XCON outn RF_OUTN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * the ratio holds at 8 whatever the board's Ls resistance.
 XM1D dd1 IREF_M1 LS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=12 ad=11.88 as=11.88 pd=75.96 ps=75.96
 XM2D IREF_M1 vb2 dd1 VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 ad=5.94 as=5.94 pd=37.98 ps=37.98
-* dummy gates on VSS, between each row's halves and its mirror fingers and at the row ends, that join
-* two nets: beside M1's sources in both M1 rows, beside d1 and IREF_M1 in M2's row
-XMDLS LS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=7.92 as=7.92 pd=50.64 ps=50.64
+* dummy gates on VSS that join two nets: at the M1 rows' ends beside M1's sources,
+* beside d1 at the M2 row's ends and beside d1 and IREF_M1 inside it
+XMDLS LS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.96 as=3.96 pd=25.32 ps=25.32
+* between each M1 half and M1D, with LS on both sides, gated from VSS in the lower M1 row and
+* from the LS strips beside them in the upper one; LVS drops the upper pair, every terminal on LS
+XMDLL LS VSS LS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.98 as=1.98 pd=12.66 ps=12.66
+XMDLU LS LS LS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.98 as=1.98 pd=12.66 ps=12.66
 XMDD1 d1 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.98 as=1.98 pd=12.66 ps=12.66
 XMDIR d1 VSS IREF_M1 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.98 as=1.98 pd=12.66 ps=12.66
 * 2 pF bypass, then 10.4 kohm to the gate keeps mirror noise off M1

@@ -59,6 +59,35 @@ Xm2_new_equal x_new_equal vb2 d1_new_equal 0 sky130_fd_pr__nfet_01v8 W=288 L=0.1
 Xm1d_new_equal dd1_new_equal ir_new_equal 0 0 sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=12
 Xm2d_new_equal ir_new_equal vb2 dd1_new_equal 0 sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6
 
+* M1D's source: the rows above with M1's sources on LS through Ls's DC resistance, M1D's on VSS as
+* first drawn in the rows and on LS as drawn now
+.param rls=1.35
+Ivss vdd ir_vss {iref_new}
+Vvss x x_vss 0
+Rvss ls_vss 0 {rls}
+Xm1_vss_al d1_vss ir_vss ls_vss 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_in} sb={half_out} sd={strip}
+Xm1_vss_ar d1_vss ir_vss ls_vss 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_out} sb={half_in} sd={strip}
+Xm1_vss_bl d1_vss ir_vss ls_vss 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_in} sb={half_out} sd={strip}
+Xm1_vss_br d1_vss ir_vss ls_vss 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_out} sb={half_in} sd={strip}
+Xm2_vss_l x_vss vb2 d1_vss 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_in} sb={half_out} sd={strip}
+Xm2_vss_r x_vss vb2 d1_vss 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_out} sb={half_in} sd={strip}
+Xm1d_vss_a dd1_vss ir_vss 0 0 sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 sa={middle} sb={middle} sd={strip}
+Xm1d_vss_b dd1_vss ir_vss 0 0 sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 sa={middle} sb={middle} sd={strip}
+Xm2d_vss ir_vss vb2 dd1_vss 0 sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 sa={middle} sb={middle} sd={strip}
+
+Ils vdd ir_ls {iref_new}
+Vls x x_ls 0
+Rls ls_ls 0 {rls}
+Xm1_ls_al d1_ls ir_ls ls_ls 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_in} sb={half_out} sd={strip}
+Xm1_ls_ar d1_ls ir_ls ls_ls 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_out} sb={half_in} sd={strip}
+Xm1_ls_bl d1_ls ir_ls ls_ls 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_in} sb={half_out} sd={strip}
+Xm1_ls_br d1_ls ir_ls ls_ls 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_out} sb={half_in} sd={strip}
+Xm2_ls_l x_ls vb2 d1_ls 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_in} sb={half_out} sd={strip}
+Xm2_ls_r x_ls vb2 d1_ls 0 sky130_fd_pr__nfet_01v8 W=144 L=0.15 nf=24 sa={half_out} sb={half_in} sd={strip}
+Xm1d_ls_a dd1_ls ir_ls ls_ls 0 sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 sa={middle} sb={middle} sd={strip}
+Xm1d_ls_b dd1_ls ir_ls ls_ls 0 sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 sa={middle} sb={middle} sd={strip}
+Xm2d_ls ir_ls vb2 dd1_ls 0 sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=6 sa={middle} sb={middle} sd={strip}
+
 .control
 set num_threads=1
 op
@@ -77,5 +106,16 @@ let context_new = ratio_new/ratio_new_equal
 print m1_old_ma m1_old_equal_ma m1_new_ma m1_new_equal_ma
 print ratio_old ratio_old_equal ratio_new ratio_new_equal context_old context_new
 print v(d1_old) v(dd1_old) v(d1_new) v(dd1_new) v(d1_new_equal) v(dd1_new_equal)
+
+* M1D's source on VSS and on LS, with Ls at its Q-8 DC resistance and at 0.1 ohm
+let ratio_vss_q8 = i(vvss)/3.5m
+let ratio_ls_q8 = i(vls)/3.5m
+print ratio_vss_q8 ratio_ls_q8
+alterparam rls=0.1
+reset
+op
+let ratio_vss_low = i(vvss)/3.5m
+let ratio_ls_low = i(vls)/3.5m
+print ratio_vss_low ratio_ls_low
 .endc
 .end
