@@ -91,7 +91,7 @@ def draw():
     cop = core.place(capacitor("cap_cop", 31.5), 195, 179.5, mirror=True, flip=True)
 
     cascode = core.place(mos.cascode(MIRROR_FINGERS, DUMMIES, STACK, LS), 81.5, 121.0)
-    pair = core.place(mos.balun_pair(SIDE), 165, 120, mirror=True)
+    pair = core.place(mos.balun_pair(SIDE), 166.755, 120, mirror=True)
     bias = core.place(mos.bias_devices(), 50, 60)
 
     rb1 = core.place(resistor("res_rb1", 0.69, 21), 69.5, 84)
@@ -100,8 +100,11 @@ def draw():
     rx = core.place(resistor("res_rx", 5.73, 1.6), 110.5, 76.5)
     # the pair's gate bias on the far side from the RF path, its two gate resistors mirror images
     rgf = core.place(resistor("res_rgf", 0.35, 64), 184.6, 74.6)
-    rg4 = core.place(resistor("res_rg4", 0.69, 4), 151, 114)
-    rg3 = core.place(resistor("res_rg3", 0.69, 4), 171.3, 114)
+    ring = [piece for _, piece in pair["VSS"]]
+    pair_left, pair_right = min(piece[0] for piece in ring), max(piece[2] for piece in ring)
+    rg4_x, rg3_x = snap(pair_left - 3.58), snap(pair_right + 2.89)
+    rg4 = core.place(resistor("res_rg4", 0.69, 4), rg4_x, 114)
+    rg3 = core.place(resistor("res_rg3", 0.69, 4), rg3_x, 114)
     # loads side by side, symmetric about the pair's centre line, RL_N the longer
     centre = (box(pair, "outn")[0] + box(pair, "outp")[2]) / 2
     rln = core.place(resistor("res_rln", 5.73, 3.0, SIDE), snap(centre - 0.62 - 5.73), 134.86)
@@ -142,25 +145,26 @@ def draw():
 
     # S: the pair's sources and C_L1's bottom plate, with a met3 strap over the whole band
     source = box(pair, "S", 1)
-    wire(MET2, 148.2, source[1], source[2], source[3])
-    wire(MET3, 148.2, source[1], 149.9, source[3])
-    via(MET2, MET3, 149.9, source[1], box(pair, "S", 0)[2], source[3], current=STACK)
+    strap = (snap(pair_left - 6.38), snap(pair_left - 4.68))
+    wire(MET2, strap[0], source[1], source[2], source[3])
+    wire(MET3, strap[0], source[1], strap[1], source[3])
+    via(MET2, MET3, strap[1], source[1], box(pair, "S", 0)[2], source[3], current=STACK)
 
     # C_L1 across L1, from X to S
-    cl1 = core.place(capacitor("cap_cl1", 17.25), 148, 118, mirror=True)
+    cl1 = core.place(capacitor("cap_cl1", 17.3), snap(pair_left - 6.58), 118, mirror=True)
     x0, y0, _, _ = box(cl1, "top")
     wire(MET4, x0, y0, x0 + 1.2, x_route[1])
-    via(MET2, MET3, 148.2, source[1], 149.7, source[3])
+    via(MET2, MET3, strap[0], source[1], strap[1] - 0.2, source[3])
 
     # g4: M4's gate, C4's bottom plate and RG4
-    wire(MET2, 145.0, 118.89, 154.58, 119.29)
+    wire(MET2, 145.0, 118.89, box(pair, "g4")[2], 119.29)
     wire(MET2, 145.0, 114.7, 146.0, 119.29)
     via(MET2, MET3, 145.0, 114.7, 146.0, 115.7)
-    via(MET1, MET2, 151.0, 118.89, 151.69, 119.29)
+    via(MET1, MET2, rg4_x, 118.89, rg4_x + 0.69, 119.29)
 
     # g3: M3's gate, RG3 and C_G3's top plate
-    wire(MET2, 168.41, 118.89, 183.6, 119.29)
-    via(MET1, MET2, 171.3, 118.89, 171.99, 119.29)
+    wire(MET2, box(pair, "g3")[0], 118.89, 183.6, 119.29)
+    via(MET1, MET2, rg3_x, 118.89, rg3_x + 0.69, 119.29)
     via(MET2, MET4, 182.4, 118.6, 183.6, 119.8)
     wire(MET4, 182.4, 118.6, 183.6, 122.2)
     wire(MET4, 182.4, box(cg3, "top")[1], box(cg3, "top")[0], box(cg3, "top")[3])
@@ -171,14 +175,15 @@ def draw():
     via(MET1, MET4, 184.3, 72.6, 185.3, 74.6)
     wire(MET4, 184.3, box(cgf, "top")[1], 185.5, 74.6)
     wire(MET4, 184.3, box(cgf, "top")[1], box(cgf, "top")[0], box(cgf, "top")[3])
-    wire(MET2, 151.0, 112.5, 185.3, 113.5)
+    wire(MET2, rg4_x, 112.5, 185.3, 113.5)
     wire(MET2, 184.3, 72.6, 185.3, 113.5)
     for head in (rg4, rg3):
         x0, _, x1, _ = box(head, "low")
         via(MET1, MET2, x0, 112.5, x1, 113.5)
 
-    # outp and outn: drains to the loads, then on met4 to the output capacitors, mirror images
-    for net, load, riser in (("outn", rln, (155.2, 156.4)), ("outp", rlp, (166.59, 167.79))):
+    # outp and outn: drains to the loads, then on met4 to the output capacitors, mirror images.
+    # The met4 risers sit inside the exits, clear of their via1.
+    for net, load, riser in (("outn", rln, (158.09, 159.29)), ("outp", rlp, (163.7, 164.9))):
         x0, y0, x1, _ = box(pair, net)
         _, low, _, high = box(load, "low")
         wire(MET2, x0, y0, x1, high)
@@ -217,7 +222,7 @@ def draw():
     wire(MET1, ring[0], ring[1] - 0.6, 74.0, ring[1] + 0.09)
     via(MET1, MET3, 72.0, ring[1] - 0.6, 74.0, ring[1] + 0.09)
     x0, _, x1, _ = box(cg3, "bottom")
-    wire(MET1, 168.12, 121.0, x1, 122.0)
+    wire(MET1, pair_right - mos.RING, 121.0, x1, 122.0)
     via(MET1, MET3, x0 + 0.1, 121.0, x1 - 0.1, 122.0)
     wire(MET1, 44.0, 8.5, 74.0, 9.5)
     via(MET1, MET3, 72.0, 8.5, 74.0, 9.5)
@@ -277,7 +282,7 @@ def draw():
     x0, y0, x1, _ = box(c1, "bottom")
     pin(core.cell, MET3, "LS", x0, y0, x1, y0 + 2.0)
     pin(core.cell, MET4, "X", 104.0, x_route[0], 106.0, x_route[1])
-    pin(core.cell, MET3, "S", 150.0, source[1], 151.0, source[3])
+    pin(core.cell, MET3, "S", strap[1] + 0.1, source[1], strap[1] + 1.1, source[3])
     pin(core.cell, MET4, "VDD", side[0], 100.0, side[1], 102.0)
     pin(core.cell, MET3, "VSS", 150.0, 0.0, 160.0, 1.0)
     return core

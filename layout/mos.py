@@ -61,7 +61,7 @@ def strip_vias(cell, x, y0, y1, current=0.0):
 
 
 def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), side=False, metal=True,
-        li_gates=(), strip_metal=STRIP_METAL):
+        li_gates=(), strip_metal=STRIP_METAL, strip=STRIP, end_metal=None):
     """One island of nfet_01v8 fingers (nfet_01v8_lvt with lvt), diffusion's lower left corner at (x, y).
 
     strips holds the net of each source and drain strip from left to right, gates the net of each
@@ -69,15 +69,18 @@ def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), 
     much further out its mcon and met1 sit, over an li jumper that passes under a neighbour's gate bar.
     With side, the gate contact sits past the island's right end, clear of the strip metal. Without
     metal, strips and gates stop at li, as a dummy's do; li_gates stop only those gates' straps at li.
+    strip is the diffusion between two gates, and end_metal the met1 width of the two outer strips
+    where it differs from strip_metal.
     """
     if len(strips) != len(gates) + 1:
         raise ValueError("a row needs one strip more than gates")
-    pitch = length + STRIP
+    pitch = length + strip
     count = len(gates)
-    x1 = snap(x + count * pitch + 2 * END - STRIP)
+    x1 = snap(x + count * pitch + 2 * END - strip)
     y1 = snap(y + width)
     gate_left = [snap(x + END + i * pitch) for i in range(count)]
-    strip_x = [snap(x + END + i * pitch - CONTACT) for i in range(count + 1)]
+    strip_x = ([snap(x + END - CONTACT)] + [snap(left - strip / 2) for left in gate_left[1:]]
+               + [snap(x1 - END + CONTACT)])
     device = Device(snap(x), snap(y), x1, y1, list(zip(strips, strip_x)), list(zip(gates, gate_left)))
 
     # diffusion and implants
@@ -87,11 +90,12 @@ def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), 
         rect(cell, LVTN, gate_left[0] - 0.18, y - 0.18, gate_left[-1] + length + 0.18, y1 + 0.18)
 
     # source and drain strips
-    for center in strip_x:
+    for index, center in enumerate(strip_x):
         rect(cell, LI, center - 0.085, y - 0.02, center + 0.085, y1 + 0.02)
         cut_array(cell, LICON, *LICON_CUT, center - 0.085, y + 0.06, center + 0.085, y1 - 0.06)
         if metal:
-            rect(cell, MET1, center - strip_metal / 2, y, center + strip_metal / 2, y1)
+            half = (end_metal or strip_metal) / 2 if index in (0, count) else strip_metal / 2
+            rect(cell, MET1, center - half, y, center + half, y1)
             cut_array(cell, MCON, *MCON_CUT, center - 0.085, y + 0.06, center + 0.085, y1 - 0.06)
 
     # gate fingers and straps
@@ -102,7 +106,7 @@ def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), 
         rect(cell, POLY, left, y - low, left + length, y1 + high)
     for end, reach in ends.items():
         if reach:
-            _straps(cell, device, length, end, reach, side, metal, li_gates)
+            _straps(cell, device, length, strip, end, reach, side, metal, li_gates)
     return device
 
 
@@ -110,7 +114,7 @@ def _reach(nets):
     return dict(nets) if isinstance(nets, dict) else {net: 0.0 for net in nets}
 
 
-def _straps(cell, device, length, end, reach, side, metal, li_gates):
+def _straps(cell, device, length, strip, end, reach, side, metal, li_gates):
     """Poly straps over each run of same-net gates at one end, with licon, li, mcon and met1."""
     sign, edge = (-1, device.y0) if end == "bottom" else (1, device.y1)
 
@@ -120,7 +124,7 @@ def _straps(cell, device, length, end, reach, side, metal, li_gates):
 
     runs = []
     for net, left in device.gates:
-        if runs and runs[-1][0] == net and abs(runs[-1][2] - left + STRIP) < 1e-6:
+        if runs and runs[-1][0] == net and abs(runs[-1][2] - left + strip) < 1e-6:
             runs[-1][2] = left + length
         else:
             runs.append([net, left, left + length])
@@ -419,17 +423,21 @@ def balun_pair(side, name="lna_balun_pair"):
 
     Pair slots are two finger pitches apart. With A for M3 and B for M4, the first island holds
     slots 0, 1 and 2 as A B B, and the second holds slots 4, 5 and 6 as A A B, one slot further right
-    than a continuous row would put it, which leaves 0.67 um between the islands. The centroids of A
+    than a continuous row would put it, which leaves 1.48 um between the islands. The centroids of A
     (0 + 4 + 5) / 3 and B (1 + 2 + 6) / 3 both fall on slot 3, and the mirror about slot 3 swaps A
     and B. Every drain is an inner strip, and each half owns two island ends, one whole inner source
-    and two shared ones. The dummy pairs in slots -2 and 8 stand 0.67 um off as well. side is the
+    and two shared ones. The dummy pairs in slots -2 and 8 stand 1.48 um off as well. side is the
     highest current (mA) of each half, which sizes the straps and cuts.
     """
     cell = gdstk.Cell(name)
     width, length = 6.0, 0.15
     finger = side / 6
-    strip_metal = 0.34              # the widest met1 at the finger pitch, for the drains' current
-    pair = 2 * (length + STRIP)
+    # A strip shared by two fingers carries both at 125 C only with two via1 columns and met1 as wide,
+    # so the inner strips are 0.6 um and the outer ones keep Magic's 0.31 with one column.
+    strip = 0.6
+    strip_metal = 0.6
+    end_metal = 0.34
+    pair = 2 * (length + strip)
     bar = 0.4
     reach = snap(bar + 0.15)        # outer pads 0.15 clear of the inner bar
 
@@ -445,9 +453,9 @@ def balun_pair(side, name="lna_balun_pair"):
             fingers += [gates[half]] * 2
         devices.append(mos(cell, slot * pair, 0, width, length, strips + ["S"], fingers, lvt=True,
                            bottom={"g4": 0.0, "g3": reach}, top={"g3": 0.0, "g4": reach},
-                           strip_metal=strip_metal))
+                           strip_metal=strip_metal, strip=strip, end_metal=end_metal))
     dummies = [mos(cell, slot * pair, 0, width, length, ["VSS"] * 3, ["VSS"] * 2, lvt=True,
-                   bottom=["VSS"], metal=False) for slot in (-2, 8)]
+                   bottom=["VSS"], metal=False, strip=strip) for slot in (-2, 8)]
     first, second = devices
     left, right = first.x0, second.x1
     y0, y1 = first.y0, first.y1
@@ -477,36 +485,46 @@ def balun_pair(side, name="lna_balun_pair"):
     rect(cell, LI, ring_left - RING / 2, y0 - GATE_CONTACT[1], dummies[0].x1, y0)
     rect(cell, LI, dummies[1].x0, y0 - GATE_CONTACT[1], ring_right + RING / 2, y0)
 
+    # via1 on the strips, two columns on the inner ones
+    ends = {x for device in devices for x in (device.strips[0][1], device.strips[-1][1])}
+
+    def strip_cuts(x, low, high):
+        if x in ends:
+            return strip_vias(cell, x, low, high, current=finger)
+        return cut_array(cell, VIA1, *VIA1_CUT, x - strip_metal / 2 + 0.065, low + VIA1_END,
+                         x + strip_metal / 2 - 0.065, high - VIA1_END, 2 * finger)
+
     # source band over the lower fingers, out to both sides, under a met3 strap in the top cell
     drain = 2.45                    # top of the fingers left to the drain vias
     source = (y0 + 0.1, y1 - drain - WIDE_SPACE)
     for device in devices:
         for x in device.strip_x("S"):
-            strip_vias(cell, x, *source, current=2 * finger)
+            strip_cuts(x, *source)
     rect(cell, MET2, left, source[0], right, source[1])
 
     # drain risers and tracks
     # Met2 risers cross the top gate bars to met1 tracks, outp's below outn's. Every riser reaches the
     # upper track, so that each net runs two risers across the other's track, and the outer risers
     # in slots 0 and 6 carry on as exits, widened outwards from the lower track for the side's current.
-    # The strips' via1 and met1 are as wide as the drains' pitch allows, which is short of the density
-    # limit at 125 C, so their cuts go unchecked here and the current-density table reports them. The
-    # risers take met3 over their met2 for the same reason, 0.4 clear of the source band's met3 strap.
+    # A 0.64 um met2 riser falls short of the drain's current at 125 C, so the risers take met3 over
+    # their met2, 0.4 clear of the source band's met3 strap.
     riser = 0.64                                        # two via1 columns
     track = em_width(MET1, 4 * finger)                  # two risers' current towards the exit
     exit = em_width(MET2, side)
     lower = (y1 + outer[1] + WIDE_SPACE, y1 + outer[1] + WIDE_SPACE + track)
     upper = (lower[1] + WIDE_SPACE, lower[1] + WIDE_SPACE + track)
     drain_x = {net: [x for device in devices for x in device.strip_x(net)] for net in ("outp", "outn")}
-    exits = {"outp": (min(drain_x["outp"]) + riser / 2 - exit, min(drain_x["outp"]) + riser / 2),
-             "outn": (max(drain_x["outn"]) - riser / 2, max(drain_x["outn"]) - riser / 2 + exit)}
+    # each exit stops 0.3 short of the other net's next riser
+    inner_outp = min(x for x in drain_x["outn"] if x > min(drain_x["outp"])) - riser / 2 - WIDE_SPACE
+    inner_outn = max(x for x in drain_x["outp"] if x < max(drain_x["outn"])) + riser / 2 + WIDE_SPACE
+    exits = {"outp": (inner_outp - exit, inner_outp), "outn": (inner_outn, inner_outn + exit)}
     tracks = {"outp": lower, "outn": upper}
     for net, xs in drain_x.items():
         low, high = tracks[net]
         rect(cell, MET1, min(min(xs) - riser / 2, exits[net][0]), low, max(max(xs) + riser / 2, exits[net][1]), high)
         outer_x = min(xs) if net == "outp" else max(xs)
         for x in xs:
-            strip_vias(cell, x, y1 - drain, y1)
+            strip_cuts(x, y1 - drain, y1)
             rect(cell, MET2, x - riser / 2, y1 - drain, x + riser / 2, upper[1])
             via_stack(cell, MET2, MET3, x - riser / 2, y1 - drain + 0.1, x + riser / 2, upper[1])
             if x != outer_x:

@@ -21,13 +21,13 @@ XRX X rx VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
 * 10 pF block, 13 ohm at f0
 XCX rx VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * C_L1 resonates L1 at f0 so the tail admittance is nearly real
-* 17.25 um centres the phase error between the high and low capacitor corners of the extracted core
-XCL1 X S sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+* 17.3 um centres the phase error between the high and low capacitor corners of the extracted core
+XCL1 X S sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * balun pair, lvt, gm/ID 8.5 at 1.65 mA each, gm 14 mS
 * wider pairs lose their own 1 dB point at X before M2 does at ss and -40 C
-XM3 outp g3 S VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
-XM4 outn g4 S VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XM3 outp g3 S VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=10.8 as=10.92 pd=39.6 ps=51.64
+XM4 outn g4 S VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=0.15 nf=6 ad=10.8 as=10.92 pd=39.6 ps=51.64
 * common-gate half, gate bypassed
 * 5 pF, 26 ohm at f0
 XCG3 g3 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
