@@ -61,7 +61,7 @@ def strip_vias(cell, x, y0, y1, current=0.0):
 
 
 def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), side=False, metal=True,
-        li_gates=(), strip_metal=STRIP_METAL):
+        li_gates=(), strip_metal=STRIP_METAL, strip=STRIP, end_metal=None):
     """One island of nfet_01v8 fingers (nfet_01v8_lvt with lvt), diffusion's lower left corner at (x, y).
 
     strips holds the net of each source and drain strip from left to right, gates the net of each
@@ -69,15 +69,18 @@ def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), 
     much further out its mcon and met1 sit, over an li jumper that passes under a neighbour's gate bar.
     With side, the gate contact sits past the island's right end, clear of the strip metal. Without
     metal, strips and gates stop at li, as a dummy's do; li_gates stop only those gates' straps at li.
+    strip is the diffusion between two gates, and end_metal the met1 width of the two outer strips
+    where it differs from strip_metal.
     """
     if len(strips) != len(gates) + 1:
         raise ValueError("a row needs one strip more than gates")
-    pitch = length + STRIP
+    pitch = length + strip
     count = len(gates)
-    x1 = snap(x + count * pitch + 2 * END - STRIP)
+    x1 = snap(x + count * pitch + 2 * END - strip)
     y1 = snap(y + width)
     gate_left = [snap(x + END + i * pitch) for i in range(count)]
-    strip_x = [snap(x + END + i * pitch - CONTACT) for i in range(count + 1)]
+    strip_x = ([snap(x + END - CONTACT)] + [snap(left - strip / 2) for left in gate_left[1:]]
+               + [snap(x1 - END + CONTACT)])
     device = Device(snap(x), snap(y), x1, y1, list(zip(strips, strip_x)), list(zip(gates, gate_left)))
 
     # diffusion and implants
@@ -87,11 +90,12 @@ def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), 
         rect(cell, LVTN, gate_left[0] - 0.18, y - 0.18, gate_left[-1] + length + 0.18, y1 + 0.18)
 
     # source and drain strips
-    for center in strip_x:
+    for index, center in enumerate(strip_x):
         rect(cell, LI, center - 0.085, y - 0.02, center + 0.085, y1 + 0.02)
         cut_array(cell, LICON, *LICON_CUT, center - 0.085, y + 0.06, center + 0.085, y1 - 0.06)
         if metal:
-            rect(cell, MET1, center - strip_metal / 2, y, center + strip_metal / 2, y1)
+            half = (end_metal or strip_metal) / 2 if index in (0, count) else strip_metal / 2
+            rect(cell, MET1, center - half, y, center + half, y1)
             cut_array(cell, MCON, *MCON_CUT, center - 0.085, y + 0.06, center + 0.085, y1 - 0.06)
 
     # gate fingers and straps
@@ -102,7 +106,7 @@ def mos(cell, x, y, width, length, strips, gates, lvt=False, bottom=(), top=(), 
         rect(cell, POLY, left, y - low, left + length, y1 + high)
     for end, reach in ends.items():
         if reach:
-            _straps(cell, device, length, end, reach, side, metal, li_gates)
+            _straps(cell, device, length, strip, end, reach, side, metal, li_gates)
     return device
 
 
@@ -110,7 +114,7 @@ def _reach(nets):
     return dict(nets) if isinstance(nets, dict) else {net: 0.0 for net in nets}
 
 
-def _straps(cell, device, length, end, reach, side, metal, li_gates):
+def _straps(cell, device, length, strip, end, reach, side, metal, li_gates):
     """Poly straps over each run of same-net gates at one end, with licon, li, mcon and met1."""
     sign, edge = (-1, device.y0) if end == "bottom" else (1, device.y1)
 
@@ -120,7 +124,7 @@ def _straps(cell, device, length, end, reach, side, metal, li_gates):
 
     runs = []
     for net, left in device.gates:
-        if runs and runs[-1][0] == net and abs(runs[-1][2] - left + STRIP) < 1e-6:
+        if runs and runs[-1][0] == net and abs(runs[-1][2] - left + strip) < 1e-6:
             runs[-1][2] = left + length
         else:
             runs.append([net, left, left + length])
@@ -214,7 +218,7 @@ def mirror_row(nd, halves, side, side_gate, middle, middle_gate):
     return strips, gates
 
 
-def cascode(k, nd, branch, name="lna_cascode"):
+def cascode(k, nd, stack, ls, name="lna_cascode"):
     """M1 in two rows of 48 fingers with M2 in one row above, each row with its mirror device in the middle.
 
     M1D takes k fingers in the middle of each M1 row and M2D k fingers in the middle of M2's row, one
@@ -222,7 +226,8 @@ def cascode(k, nd, branch, name="lna_cascode"):
     carries its source on met2 over the lower half of the fingers and its drain over the upper half,
     so the drains of M1's upper row and the sources of M2's row form one d1 plate on each side and one
     dd1 plate in the middle. The middle's nets run on met3 columns, and d1's sides join on met4.
-    branch is the highest branch current (mA) that the straps and cuts are sized for.
+    M1D's sources are LS strips, so each M1 row's source band runs whole from one LS spine to the other.
+    stack and ls are the highest currents (mA) of the stack and of LS that the straps and cuts are sized for.
     """
     cell = gdstk.Cell(name)
     width, length, halves = 6.0, 0.15, 24
@@ -232,13 +237,13 @@ def cascode(k, nd, branch, name="lna_cascode"):
     column = 1.0                    # met3 columns and straps
 
     # currents
-    finger = branch / (4 * halves)
-    quarter = branch / 4            # half of one M1 row
-    side = branch / 2               # each side of the cascode
+    finger = stack / (4 * halves)
+    quarter = stack / 4             # half of one M1 row
+    side = stack / 2                # each side of the cascode
     mirror = 2 * k * finger
 
     # rows, with one IREF_M1 bar between the two M1 rows that both reach over their g1 bars
-    m1d = [("VSS", "dd1")[i % 2] for i in range(k + 1)]
+    m1d = [("LS", "dd1")[i % 2] for i in range(k + 1)]
     m2d = [("IREF_M1", "dd1")[i % 2] for i in range(k + 1)]
     m1 = dict(zip(("strips", "gates"), mirror_row(nd, halves, ("LS", "d1"), "g1", m1d, "IREF_M1")))
     m2 = dict(zip(("strips", "gates"), mirror_row(nd, halves, ("d1", "X"), "vb2", m2d, "vb2")))
@@ -267,7 +272,7 @@ def cascode(k, nd, branch, name="lna_cascode"):
     def upper(row):
         return (row.y1 - zone, row.y1)
 
-    m1_bands = {"LS": lower, "VSS": lower, "d1": upper, "dd1": upper}
+    m1_bands = {"LS": lower, "d1": upper, "dd1": upper}
     m2_bands = {"d1": lower, "dd1": lower, "X": upper, "IREF_M1": upper}
     for row, bands, share in ((a, m1_bands, finger), (b, m1_bands, finger), (c, m2_bands, 2 * finger)):
         for net, center in row.strips:
@@ -275,7 +280,7 @@ def cascode(k, nd, branch, name="lna_cascode"):
                 strip_vias(cell, center, *bands[net](row), current=2 * share)
 
     # side spines
-    ls_width = em_width(MET2, side)
+    ls_width = em_width(MET2, ls / 2)
     ls_left = (left - WIDE_SPACE - ls_width, left - WIDE_SPACE)
     ls_right = (right + WIDE_SPACE, right + WIDE_SPACE + ls_width)
     g1_spine = vb2_spine = (ls_left[0] - WIDE_SPACE - 1.0, ls_left[0] - WIDE_SPACE)
@@ -289,9 +294,7 @@ def cascode(k, nd, branch, name="lna_cascode"):
 
     pieces = {}
     for row in (a, b):
-        pieces[row, "LS", "left"] = piece([row], "LS", "left", [lower], x0=ls_left[0])
-        pieces[row, "LS", "right"] = piece([row], "LS", "right", [lower], x1=ls_right[1])
-        pieces[row, "VSS"] = piece([row], "VSS", "middle", [lower])
+        pieces[row, "LS"] = piece([row], "LS", "middle", [lower], x0=ls_left[0], x1=ls_right[1])
     for region in ("left", "right"):
         pieces[a, "d1", region] = piece([a], "d1", region, [upper])
         pieces[b, "d1", region] = piece([b, c], "d1", region, [upper, lower])
@@ -316,10 +319,11 @@ def cascode(k, nd, branch, name="lna_cascode"):
     ]
     rect(cell, MET1, vb2_spine[0], vb2_bars[0][1], vb2_spine[1], vb2_bars[1][3])
 
-    # middle columns on met3, left to right IREF_M1, dd1 and VSS
+    # middle columns on met3, IREF_M1 and dd1
+    # A third column's place stays empty, so that the d1 straps sit symmetric about the mirror.
     middle = (x[first] + x[last]) / 2
     start = middle - 1.5 * column - WIDE_SPACE
-    iref_column, dd1_column, vss_column = [(snap(start + i * (column + WIDE_SPACE)),
+    iref_column, dd1_column, clear_column = [(snap(start + i * (column + WIDE_SPACE)),
                                             snap(start + i * (column + WIDE_SPACE) + column)) for i in range(3)]
 
     def land(top, box, current, cut=VIA2):
@@ -334,9 +338,6 @@ def cascode(k, nd, branch, name="lna_cascode"):
     dd1_column = rect(cell, MET3, dd1_column[0], a.y1 - zone, dd1_column[1], b.y1)
     land(dd1_column, pieces[a, "dd1"], mirror / 2)
     land(dd1_column, pieces[b, "dd1"], mirror)
-    vss_column = rect(cell, MET3, vss_column[0], a.y0, vss_column[1], b.y0 + zone)
-    land(vss_column, pieces[a, "VSS"], mirror)
-    land(vss_column, pieces[b, "VSS"], mirror / 2)
 
     # IREF_M1 bar between the M1 rows, up to its column through a met2 pad
     pads = a.pads[("top", "IREF_M1")] + b.pads[("bottom", "IREF_M1")]
@@ -346,11 +347,11 @@ def cascode(k, nd, branch, name="lna_cascode"):
     land(iref_column, stack, 0.0)
 
     # d1's met3 straps at the inner end of each side, joined on met4 over the middle
-    bridge = (b.y0 + 0.8, b.y0 + 2.0)
+    bridge = (b.y0 + 0.8, b.y0 + 2.4)
     straps = []
     for region, sign in (("left", -1), ("right", 1)):
         near = pieces[a, "d1", region][2] if sign < 0 else pieces[a, "d1", region][0]
-        edge = min(iref_column[0] - WIDE_SPACE, near) if sign < 0 else max(vss_column[2] + WIDE_SPACE, near)
+        edge = min(iref_column[0] - WIDE_SPACE, near) if sign < 0 else max(clear_column[1] + WIDE_SPACE, near)
         strap = rect(cell, MET3, edge - column if sign < 0 else edge, a.y1 - zone, edge if sign < 0 else edge + column,
                      b.y1)
         land(strap, pieces[a, "d1", region], quarter)
@@ -380,19 +381,12 @@ def cascode(k, nd, branch, name="lna_cascode"):
             rect(cell, LI, li[0], low, li[2], high)
     for row, end in ((a, "bottom"), (b, "top"), (c, "top")):
         _tie_strips(cell, row, end, [x[i] for i in range(nd)] + [x[-1 - i] for i in range(nd)])
+    # Row b's two dummies beside M1D have no path to VSS past the g1 straps, so they take their gates
+    # from the LS strips beside them, every terminal on LS.
     _tie_strips(cell, b, "top", [x[first], x[last]])
     level = b.y0 + width / 2
     rect(cell, LI, outer[0] + RING / 2, level - 0.15, x[0] + 0.085, level + 0.15)
     rect(cell, LI, x[-1] - 0.085, level - 0.15, outer[2] - RING / 2, level + 0.15)
-
-    # M1D's sources down to the ring
-    # The drop is narrower than the piece, which keeps the piece under 3 um each way and so at the
-    # ordinary met2 spacing from the LS pieces beside it.
-    vss = pieces[a, "VSS"]
-    drop = (vss[0] + 0.5, vss[2] - 0.5)
-    rect(cell, MET2, drop[0], inner[1] - RING, drop[1], a.y0)
-    rect(cell, MET1, drop[0], inner[1] - RING, drop[1], inner[1] + 0.1)
-    via1(cell, drop[0], inner[1] - RING, drop[1], inner[1] + 0.1)
 
     # terminals
     terminals = {"VSS": [(MET1, box) for box in ring]}
@@ -429,17 +423,21 @@ def balun_pair(side, name="lna_balun_pair"):
 
     Pair slots are two finger pitches apart. With A for M3 and B for M4, the first island holds
     slots 0, 1 and 2 as A B B, and the second holds slots 4, 5 and 6 as A A B, one slot further right
-    than a continuous row would put it, which leaves 0.67 um between the islands. The centroids of A
+    than a continuous row would put it, which leaves 1.48 um between the islands. The centroids of A
     (0 + 4 + 5) / 3 and B (1 + 2 + 6) / 3 both fall on slot 3, and the mirror about slot 3 swaps A
     and B. Every drain is an inner strip, and each half owns two island ends, one whole inner source
-    and two shared ones. The dummy pairs in slots -2 and 8 stand 0.67 um off as well. side is the
+    and two shared ones. The dummy pairs in slots -2 and 8 stand 1.48 um off as well. side is the
     highest current (mA) of each half, which sizes the straps and cuts.
     """
     cell = gdstk.Cell(name)
     width, length = 6.0, 0.15
     finger = side / 6
-    strip_metal = 0.34              # the widest met1 at the finger pitch, for the drains' current
-    pair = 2 * (length + STRIP)
+    # A strip shared by two fingers carries both at 125 C only with two via1 columns and met1 as wide,
+    # so the inner strips are 0.6 um and the outer ones keep Magic's 0.31 with one column.
+    strip = 0.6
+    strip_metal = 0.6
+    end_metal = 0.34
+    pair = 2 * (length + strip)
     bar = 0.4
     reach = snap(bar + 0.15)        # outer pads 0.15 clear of the inner bar
 
@@ -455,9 +453,9 @@ def balun_pair(side, name="lna_balun_pair"):
             fingers += [gates[half]] * 2
         devices.append(mos(cell, slot * pair, 0, width, length, strips + ["S"], fingers, lvt=True,
                            bottom={"g4": 0.0, "g3": reach}, top={"g3": 0.0, "g4": reach},
-                           strip_metal=strip_metal))
+                           strip_metal=strip_metal, strip=strip, end_metal=end_metal))
     dummies = [mos(cell, slot * pair, 0, width, length, ["VSS"] * 3, ["VSS"] * 2, lvt=True,
-                   bottom=["VSS"], metal=False) for slot in (-2, 8)]
+                   bottom=["VSS"], metal=False, strip=strip) for slot in (-2, 8)]
     first, second = devices
     left, right = first.x0, second.x1
     y0, y1 = first.y0, first.y1
@@ -487,36 +485,48 @@ def balun_pair(side, name="lna_balun_pair"):
     rect(cell, LI, ring_left - RING / 2, y0 - GATE_CONTACT[1], dummies[0].x1, y0)
     rect(cell, LI, dummies[1].x0, y0 - GATE_CONTACT[1], ring_right + RING / 2, y0)
 
-    # source band over the lower fingers, out to both sides, wide enough for the whole branch from either
+    # via1 on the strips, two columns on the inner ones
+    ends = {x for device in devices for x in (device.strips[0][1], device.strips[-1][1])}
+
+    def strip_cuts(x, low, high):
+        if x in ends:
+            return strip_vias(cell, x, low, high, current=finger)
+        return cut_array(cell, VIA1, *VIA1_CUT, x - strip_metal / 2 + 0.065, low + VIA1_END,
+                         x + strip_metal / 2 - 0.065, high - VIA1_END, 2 * finger)
+
+    # source band over the lower fingers, out to both sides, under a met3 strap in the top cell
     drain = 2.45                    # top of the fingers left to the drain vias
     source = (y0 + 0.1, y1 - drain - WIDE_SPACE)
-    if source[1] - source[0] < em_width(MET2, 2 * side):
-        raise ValueError("the pair's source band is too narrow for the branch")
     for device in devices:
         for x in device.strip_x("S"):
-            strip_vias(cell, x, *source, current=2 * finger)
+            strip_cuts(x, *source)
     rect(cell, MET2, left, source[0], right, source[1])
 
     # drain risers and tracks
     # Met2 risers cross the top gate bars to met1 tracks, outp's below outn's. Every riser reaches the
     # upper track, so that each net runs two risers across the other's track, and the outer risers
     # in slots 0 and 6 carry on as exits, widened outwards from the lower track for the side's current.
-    riser = max(em_width(MET2, 2 * finger), 0.64)      # two via1 columns
+    # A 0.64 um met2 riser falls short of the drain's current at 125 C, so the risers take met3 over
+    # their met2, 0.4 clear of the source band's met3 strap.
+    riser = 0.64                                        # two via1 columns
     track = em_width(MET1, 4 * finger)                  # two risers' current towards the exit
     exit = em_width(MET2, side)
     lower = (y1 + outer[1] + WIDE_SPACE, y1 + outer[1] + WIDE_SPACE + track)
     upper = (lower[1] + WIDE_SPACE, lower[1] + WIDE_SPACE + track)
     drain_x = {net: [x for device in devices for x in device.strip_x(net)] for net in ("outp", "outn")}
-    exits = {"outp": (min(drain_x["outp"]) + riser / 2 - exit, min(drain_x["outp"]) + riser / 2),
-             "outn": (max(drain_x["outn"]) - riser / 2, max(drain_x["outn"]) - riser / 2 + exit)}
+    # each exit stops 0.3 short of the other net's next riser
+    inner_outp = min(x for x in drain_x["outn"] if x > min(drain_x["outp"])) - riser / 2 - WIDE_SPACE
+    inner_outn = max(x for x in drain_x["outp"] if x < max(drain_x["outn"])) + riser / 2 + WIDE_SPACE
+    exits = {"outp": (inner_outp - exit, inner_outp), "outn": (inner_outn, inner_outn + exit)}
     tracks = {"outp": lower, "outn": upper}
     for net, xs in drain_x.items():
         low, high = tracks[net]
         rect(cell, MET1, min(min(xs) - riser / 2, exits[net][0]), low, max(max(xs) + riser / 2, exits[net][1]), high)
         outer_x = min(xs) if net == "outp" else max(xs)
         for x in xs:
-            strip_vias(cell, x, y1 - drain, y1, current=2 * finger)
+            strip_cuts(x, y1 - drain, y1)
             rect(cell, MET2, x - riser / 2, y1 - drain, x + riser / 2, upper[1])
+            via_stack(cell, MET2, MET3, x - riser / 2, y1 - drain + 0.1, x + riser / 2, upper[1])
             if x != outer_x:
                 via1(cell, x - riser / 2, low, x + riser / 2, high, current=2 * finger)
         via1(cell, exits[net][0], low, exits[net][1], high, current=4 * finger)
