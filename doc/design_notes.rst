@@ -207,27 +207,56 @@ C_B's bottom plate on M1's gate
    from 7.5 to 61.4 fF. What g1 keeps is its own wiring, from C_B's last
    finger to C1, RB1 and the gate bars in M1's rows.
 
-Current density on the DC branch
-   The first layout took the pair's drain tracks onto their risers through
-   single via1 cuts (1.16 mA through one cut rated at 0.29 mA at tt), ran
-   the branch through a 0.4 um exit riser at 4.4 mA/um against 2.8, put
-   0.44 mA through each via1 cut at the load heads, and carried M1's 3.5 mA
-   source current on one 1 um met2 spine with four via2 cuts. The layout
-   script now sizes every strap and cut count on the branch from the
-   highest branch current over corners and crossings, 4.4 mA (2.2 mA in
-   each half of the pair), at the techlef's DCCURRENTDENSITY limits with a
-   margin of 2, since the limits hold at a junction temperature of 90 C and
-   the specification runs to 125 C. A cut array that comes out short stops
-   the script.
+Current density at 125 C
+   The kit gives its DCCURRENTDENSITY limits at a junction temperature of
+   90 C and no rule for other temperatures, while the specification runs to
+   125 C. We derate the limits by Black's law, MTTF in proportion to
+   J^-n exp(Ea/kT), with n = 2. For the same life at 125 C the density must
+   fall by exp(Ea/(2k) (1/363.15 K - 1/398.15 K)), which is 2.67 at
+   Ea = 0.7 eV and 3.30 at 0.85 eV, the usual range for aluminium-copper.
+   We take the worst case, 3.30, and every limit below is the techlef's
+   divided by it. The factor and the branch currents are held in
+   ``layout/currents.py``, which the layout script and
+   ``scripts/em_table.py`` both read.
 
-   The table is written by ``scripts/em_table.py``, which reads each
-   segment's drawn width or cut count from the GDS at commit a545d65 and
-   its limit from the techlef. A strip's current is the share of its
-   fingers, and a pair strip's met1 carries only the part that enters
-   outside its band of via1. The techlef gives no limit for li or licon.
-   On the branch li carries current only between stacked licon and mcon
-   columns, and the loads' heads pass 0.275 mA through each 0.19 by 2.0 um
-   poly slot.
+   .. list-table::
+      :header-rows: 1
+
+      * - Branch
+        - Current (mA)
+      * - Stack (M1, M2, the pair, L1 and the loads)
+        - 4.4
+      * - Each half of the pair and its load
+        - 2.2
+      * - M1D
+        - 0.55
+      * - LS and its straps (the stack and M1D, 9/8 of the stack)
+        - 4.95
+
+   The stack's 4.4 mA is the highest over corners and crossings. With
+   M1D's source on LS, LS carries the reference as well, so its spines,
+   bar and plate are sized for 4.95 mA.
+
+   At this factor the met3 VDD rail and the met4 VDD and X routes widen
+   from 1.295 to 2.14 um, M1's met2 source spines from 1.575 to 2.92 um,
+   the pair's met1 drain tracks from 1.05 to 1.73 um and its met2 exits
+   from 1.575 to 2.595 um. The d1 bridge takes 8 via3 cuts instead of 6. A
+   met3 strap as wide as the S band runs over it from the S pin to the far
+   end of the pair, with via2 along its whole length, and the S pin moves
+   onto it. The pair's drain risers carry met3 over their met2, because a
+   0.64 um met2 riser is the widest that the drains' pitch allows and
+   carries only 0.54 mA at 125 C against 0.73 mA. The taller tracks moved
+   the loads up by 1.36 um. The VDD route along the top and down to the
+   pin widens away from the decoupling capacitors, so that it stays clear
+   of their capm.
+
+   Where two metals run stacked with vias along their whole length, the
+   table shares the current between them by the techlef's sheet
+   resistances (0.125 ohm/sq on met2, 0.047 ohm/sq on met3), so the met3
+   strap over the S band carries 3.20 of the 4.4 mA. The table below is
+   printed by ``python3 scripts/em_table.py build/gds/lna_core.gds`` at
+   commit 89e7d01. The script exits with an error when a segment reads
+   below 1 or a probe finds no shape.
 
    .. list-table::
       :header-rows: 1
@@ -237,22 +266,22 @@ Current density on the DC branch
         - Layer
         - Current (mA)
         - Width (um) or cuts
-        - Limit (mA)
-        - Margin
+        - Limit at 125 C (mA)
+        - Ratio
       * - M1 source strip, via1 in the band
         - LS
         - via
         - 0.092
         - 8
-        - 2.32
-        - 25.3
+        - 0.70
+        - 7.67
       * - M1 source strip, mcon
         - LS
         - mcon
         - 0.092
         - 16
-        - 5.76
-        - 62.8
+        - 1.75
+        - 19.04
       * - M1 source strip, licon
         - LS
         - licon
@@ -265,176 +294,225 @@ Current density on the DC branch
         - met1
         - 0.092
         - 0.26
-        - 0.73
-        - 7.9
+        - 0.22
+        - 2.41
+      * - M1D source strip, via1 in the band
+        - LS
+        - via
+        - 0.092
+        - 8
+        - 0.70
+        - 7.67
+      * - M1D source strip, mcon
+        - LS
+        - mcon
+        - 0.092
+        - 16
+        - 1.75
+        - 19.04
+      * - M1D source strip, licon
+        - LS
+        - licon
+        - 0.092
+        - 17
+        - none in the techlef
+        - 0.005 mA a cut
+      * - M1D source band, beside the mirror
+        - LS
+        - met2
+        - 0.138
+        - 2.85
+        - 2.42
+        - 17.59
       * - M1 source band, half a row
         - LS
         - met2
-        - 1.100
+        - 1.238
         - 2.85
-        - 7.98
-        - 7.3
+        - 2.42
+        - 1.95
       * - M1 source spine, one side
         - LS
         - met2
-        - 2.200
-        - 1.575
-        - 4.41
-        - 2.0
+        - 2.475
+        - 2.92
+        - 2.48
+        - 1.00
       * - LS spine onto the bar, left, via2
         - LS
         - via2
-        - 2.200
-        - 20
-        - 9.60
-        - 4.4
+        - 2.475
+        - 35
+        - 5.09
+        - 2.06
       * - LS spine onto the bar, right, via2
         - LS
         - via2
-        - 2.200
-        - 20
-        - 9.60
-        - 4.4
+        - 2.475
+        - 35
+        - 5.09
+        - 2.06
       * - LS bar under the cascode
         - LS
         - met3
-        - 2.200
+        - 2.475
         - 2
-        - 13.60
-        - 6.2
+        - 4.12
+        - 1.67
       * - LS through C1's bottom plate to the pin
         - LS
         - met3
-        - 4.400
+        - 4.950
         - 22.9
-        - 155.72
-        - 35.4
+        - 47.19
+        - 9.53
       * - M1 drain band, half a row
         - d1
         - met2
         - 1.100
         - 2.85
-        - 7.98
-        - 7.3
+        - 2.42
+        - 2.20
       * - d1 strap onto the band, via2
         - d1
         - via2
         - 1.100
         - 14
-        - 6.72
-        - 6.1
+        - 2.04
+        - 1.85
       * - d1 strap
         - d1
         - met3
         - 1.100
         - 1
-        - 6.80
-        - 6.2
+        - 2.06
+        - 1.87
       * - d1 strap onto the plate, via2
         - d1
         - via2
         - 1.100
         - 14
-        - 6.72
-        - 6.1
+        - 2.04
+        - 1.85
       * - d1 bridge, via3
         - d1
         - via3
         - 1.100
-        - 6
-        - 2.88
-        - 2.6
+        - 8
+        - 1.16
+        - 1.06
       * - M2 drain strip, via1 in the band
         - X
         - via
         - 0.183
         - 8
-        - 2.32
-        - 12.7
+        - 0.70
+        - 3.83
       * - M2 drain strip, mcon
         - X
         - mcon
         - 0.183
         - 16
-        - 5.76
-        - 31.4
+        - 1.75
+        - 9.52
       * - M2 drain band, one side
         - X
         - met2
         - 2.200
         - 2.85
-        - 7.98
-        - 3.6
+        - 2.42
+        - 1.10
       * - M2 drain stack, left, via2
         - X
         - via2
         - 2.200
         - 35
-        - 16.80
-        - 7.6
+        - 5.09
+        - 2.31
       * - M2 drain stack, left, via3
         - X
         - via3
         - 2.200
         - 35
-        - 16.80
-        - 7.6
+        - 5.09
+        - 2.31
       * - M2 drain stack, right, via2
         - X
         - via2
         - 2.200
         - 35
-        - 16.80
-        - 7.6
+        - 5.09
+        - 2.31
       * - M2 drain stack, right, via3
         - X
         - via3
         - 2.200
         - 35
-        - 16.80
-        - 7.6
+        - 5.09
+        - 2.31
       * - X bar between the stacks
         - X
         - met4
         - 2.200
         - 2.85
-        - 19.38
-        - 8.8
+        - 5.87
+        - 2.67
       * - X route to the pin
         - X
         - met4
         - 4.400
-        - 1.295
-        - 8.81
-        - 2.0
+        - 2.14
+        - 4.41
+        - 1.00
       * - S strap from the pin
         - S
         - met2
-        - 4.400
+        - 1.202
         - 3.15
-        - 8.82
-        - 2.0
+        - 2.67
+        - 2.22
+      * - S strap from the pin, met3
+        - S
+        - met3
+        - 3.198
+        - 3.15
+        - 6.49
+        - 2.03
       * - pair source band
         - S
         - met2
-        - 4.400
+        - 1.202
         - 3.15
-        - 8.82
-        - 2.0
+        - 2.67
+        - 2.22
+      * - pair source band, met3 strap
+        - S
+        - met3
+        - 3.198
+        - 3.15
+        - 6.49
+        - 2.03
+      * - S strap onto the band, via2
+        - S
+        - via2
+        - 3.198
+        - 357
+        - 51.93
+        - 16.24
       * - pair source strip, via1
         - S
         - via
         - 0.733
         - 9
-        - 2.61
-        - 3.6
+        - 0.79
+        - 1.08
       * - pair source strip, mcon
         - S
         - mcon
         - 0.733
         - 16
-        - 5.76
-        - 7.9
+        - 1.75
+        - 2.38
       * - pair source strip, licon
         - S
         - licon
@@ -447,22 +525,22 @@ Current density on the DC branch
         - met1
         - 0.336
         - 0.34
-        - 0.95
-        - 2.8
+        - 0.29
+        - 0.86
       * - pair drain strip, met1 at its band's edge
         - outp, outn
         - met1
         - 0.434
         - 0.34
-        - 0.95
-        - 2.2
+        - 0.29
+        - 0.66
       * - pair drain strip, mcon
         - outp, outn
         - mcon
         - 0.733
         - 16
-        - 5.76
-        - 7.9
+        - 1.75
+        - 2.38
       * - pair drain strip, licon
         - outp, outn
         - licon
@@ -475,71 +553,85 @@ Current density on the DC branch
         - via
         - 0.733
         - 7
-        - 2.03
-        - 2.8
+        - 0.62
+        - 0.84
       * - pair drain riser
         - outp, outn
         - met2
-        - 0.733
+        - 0.200
         - 0.64
-        - 1.79
-        - 2.4
+        - 0.54
+        - 2.71
+      * - pair drain riser, met3
+        - outp, outn
+        - met3
+        - 0.533
+        - 0.64
+        - 1.32
+        - 2.47
+      * - pair drain riser onto its met3, via2
+        - outp, outn
+        - via2
+        - 0.533
+        - 18
+        - 2.62
+        - 4.91
       * - pair drain riser onto its track, via1
         - outp, outn
         - via
         - 0.733
-        - 6
-        - 1.74
-        - 2.4
+        - 10
+        - 0.88
+        - 1.20
       * - pair drain track
         - outp, outn
         - met1
         - 1.467
-        - 1.05
-        - 2.94
-        - 2.0
+        - 1.73
+        - 1.47
+        - 1.00
       * - pair drain track onto the exit, outp, via1
         - outp
         - via
         - 1.467
-        - 12
-        - 3.48
-        - 2.4
+        - 40
+        - 3.52
+        - 2.40
       * - pair drain track onto the exit, outn, via1
         - outn
         - via
         - 1.467
-        - 12
-        - 3.48
-        - 2.4
+        - 40
+        - 3.52
+        - 2.40
       * - pair drain exit
         - outp
         - met2
         - 2.200
-        - 1.575
-        - 4.41
-        - 2.0
+        - 2.595
+        - 2.20
+        - 1.00
       * - exit onto RL_P's head, via1
         - outp
         - via
         - 2.200
-        - 24
-        - 6.96
-        - 3.2
+        - 48
+        - 4.22
+        - 1.92
       * - exit onto RL_N's head, via1
         - outn
         - via
         - 2.200
-        - 24
-        - 6.96
-        - 3.2
+        - 48
+        - 4.22
+        - 1.92
       * - RL_P's head at outp, mcon
         - outp
         - mcon
         - 2.200
         - 96
-        - 34.56
-        - 15.7
+        - 10.47
+        - 4.76
       * - RL_P's head at outp, licon slots
         - outp
         - licon
@@ -552,8 +644,8 @@ Current density on the DC branch
         - mcon
         - 2.200
         - 96
-        - 34.56
-        - 15.7
+        - 10.47
+        - 4.76
       * - RL_P's head at VDD, licon slots
         - VDD
         - licon
@@ -566,78 +658,89 @@ Current density on the DC branch
         - mcon
         - 2.200
         - 96
-        - 34.56
-        - 15.7
-      * - RL_P's head up to the rail
-        - VDD
-        - met1
-        - 2.200
-        - 3.875
-        - 10.85
-        - 4.9
+        - 10.47
+        - 4.76
       * - RL_P's head onto the rail, via1
         - VDD
         - via
         - 2.200
-        - 48
-        - 13.92
-        - 6.3
+        - 72
+        - 6.33
+        - 2.88
       * - RL_P's head onto the rail, via2
         - VDD
         - via2
         - 2.200
-        - 27
-        - 12.96
-        - 5.9
+        - 45
+        - 6.55
+        - 2.98
       * - RL_N's head onto the rail, via1
         - VDD
         - via
         - 2.200
-        - 48
-        - 13.92
-        - 6.3
+        - 72
+        - 6.33
+        - 2.88
       * - RL_N's head onto the rail, via2
         - VDD
         - via2
         - 2.200
-        - 27
-        - 12.96
-        - 5.9
+        - 45
+        - 6.55
+        - 2.98
       * - VDD rail
         - VDD
         - met3
         - 4.400
-        - 1.295
-        - 8.81
-        - 2.0
+        - 2.14
+        - 4.41
+        - 1.00
       * - VDD rail onto met4, via3
         - VDD
         - via3
         - 4.400
         - 36
-        - 17.28
-        - 3.9
+        - 5.24
+        - 1.19
       * - VDD riser from the rail
         - VDD
         - met4
         - 4.400
-        - 1.295
-        - 8.81
-        - 2.0
+        - 2.14
+        - 4.41
+        - 1.00
       * - VDD route along the top
         - VDD
         - met4
         - 4.400
-        - 1.295
-        - 8.81
-        - 2.0
+        - 2.14
+        - 4.41
+        - 1.00
       * - VDD route down to the pin
         - VDD
         - met4
         - 4.400
-        - 1.295
-        - 8.81
-        - 2.0
+        - 2.14
+        - 4.41
+        - 1.00
+
+   The widened routes sit at 1.00 (the met3 and met4 routes at 2.14 um,
+   M1's spines, the pair's drain tracks and exits), and the next lowest are
+   the d1 bridge at 1.06, the pair's source strip via1 at 1.08 and M2's
+   drain band at 1.10. At this first cut three rows stayed below 1, all
+   inside the pair's strips, and the script failed. A strip at the pair's 0.48 um pitch
+   holds one 0.34 um met1 line and one via1 column, and a strip shared by
+   two fingers carries 0.73 mA. The drain strip's 7 via1 cuts read 0.84
+   (9 are needed), its met1 at the edge of its via band 0.66 and the source
+   strip's met1 0.86. Moving the via bands cannot close them, because both
+   bands at full count would need about 6.1 um of the 6 um finger and the met1
+   at each band's edge would still carry more than its 0.29 mA. Shorter
+   fingers do not help, because a strip's current and its room for cuts
+   both scale with the finger's width. The rows close with wider contacted
+   strips in the pair (about 0.6 um of diffusion, with two via1 columns and
+   met1 as wide), which changes the pair's sd, its drain junctions and its
+   extracted capacitance. The pair is now drawn so (the balun pair's
+   strips at 125 C, below).
 
 Mirror context
    M1D was a three-finger island of 5.6 um fingers 79 um from M1, 0.31 to
@@ -678,6 +781,188 @@ Mirror context
    bias (4.96 against 3.50 mA). The new one leaves it 0.7% low. The rest of
    the ratio's distance from 1 is the cascodes' drain voltages (d1 and dd1
    differ by 13 to 14 mV in the deck), not the layout.
+
+M1D's source on LS
+   M1D's twelve fingers stay in the middle of the two M1 rows, with the
+   same 6 um fingers, the same neighbours and the same 4 dummies at each row
+   end, so every finger keeps its drawn sa, sb and sd. Its source strips are
+   now LS strips, and each M1 row's met2 source band runs whole from one LS
+   spine to the other, over M1D's fingers. M1D's 0.55 mA reaches the
+   spines through that band, 0.14 mA on each side of the mirror in each
+   row. The met3 column and the met2 drop that took M1D's sources to VSS
+   are gone.
+
+   The dummy gate between each M1 half and M1D now has LS on both sides.
+   In the lower M1 row its gate stays on VSS. In the upper row it took its
+   gate from the mirror's outer source strip, which is now LS, so every
+   terminal of those two dummies is on LS. The netlist follows the drawing:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Instance
+        - Terminals (d g s)
+        - Drawn
+      * - XMDLS
+        - LS VSS VSS
+        - row-end dummies of both M1 rows, 24 um
+      * - XMDLL
+        - LS VSS LS
+        - beside M1D in the lower M1 row, 12 um
+      * - XMDLU
+        - LS LS LS
+        - beside M1D in the upper M1 row, 12 um
+
+   The LVS drops a device whose every terminal is on one net, in the
+   layout and in the schematic alike, so XMDLU is dropped on both sides. A
+   dummy with LS on both sides and its gate on VSS is kept and compared by
+   size: with all four such dummies written as one 24 um line, the match
+   failed against the 12 um drawn in the lower row (``signoff extract
+   signoff/lna_core.toml lna_core``). With the three lines above it passes.
+
+   The mirror check deck (``bench/checks/mirror_context.sp``, one plain
+   ngspice run at tt, commit 89e7d01) now also gives the rows an LS node
+   through Ls's DC resistance, with M1D's sources on VSS as first drawn in
+   the rows and on LS as drawn now. The ratio is M1's current over the
+   reference times the size ratio, 1 for an exact copy:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - M1D's source
+        - Ls at its Q-8 DC resistance (1.35 ohm)
+        - Ls at 0.1 ohm
+      * - VSS
+        - 0.933
+        - 1.003
+      * - LS
+        - 1.009
+        - 1.010
+
+   With M1D on VSS the ratio moved by 7.0% between the two resistances
+   (7.46 against 8.03 in terms of the 1:8 ratio). With M1D on LS it moves by
+   0.03%. The stress terms are unchanged, since no finger moved: the deck's
+   context factor still reads 0.993 and the ratio with the ideal, grounded
+   sources 1.010.
+
+Antenna check
+   signoff runs no antenna rules, so we ran Magic's own once on the drawn
+   core (the GDS of commit 89e7d01 read into Magic with the kit's magicrc,
+   flattened, extracted and ``antennacheck``). It found no violation. To
+   see that the check acts, the same script on a test cell with a 200 um
+   met2 line on a 0.15 um2 gate reported a ratio of 496 against the limit
+   of 400. The kit's rule for met1 to met4 is a sidewall ratio of 400 (2200
+   with a diode). g4's largest antenna is C4's met3 bottom plate, whose
+   sidewall (about 131 um of perimeter, 0.845 um thick) is about 20 times
+   M4's 5.4 um2 of gate.
+
+Extracted figures after the changes
+   ``signoff sim signoff/overt_balun.toml sp --corner CORNER`` and ``noise
+   --corner tt`` on the extracted core at commit 89e7d01, in the L2 state,
+   with gm_bias as at c34c206 (its reference not yet resized for the exact
+   ratio):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - Stack (mA)
+        - 3.67
+        - 3.35
+        - 4.22
+      * - Gain (dB)
+        - 25.94
+        - 25.31
+        - 25.51
+      * - Worst S11, 1.217 to 1.237 GHz (dB)
+        - -14.34
+        - -12.16
+        - -14.32
+      * - mu
+        - 1.037
+        - 1.049
+        - 1.029
+      * - Imbalance (dB)
+        - 0.032
+        - 0.296
+        - 0.194
+      * - Phase error (deg)
+        - 0.73
+        - 3.41
+        - 3.71
+
+   NF at tt reads 2.70 dB. The stack rose from about 3.40 to 3.67 mA at tt
+   because the mirror now copies at 8 where the Ls drop held it at 7.3 to 7.5,
+   and at ff_cold it reads 4.22 mA, above the function window until the
+   reference is resized. The better S11 at tt comes with that larger gm.
+   A sweep of Lg at tt (``signoff sim ... sp --corner tt --at lg=...``,
+   same commit) read a worst S11 over the band of -14.07, -14.34, -14.53,
+   -14.66 and -14.57 dB at 10.6, 10.8, 11.0, 11.2 and 11.4 nH, with the
+   gain within 0.02 dB, so the best Lg moved up by about 0.4 nH for 0.3 dB.
+   Lg stays at 10.8 nH until the resized reference sets the stack again. The
+   planted split-load fault, redrawn against this layout, still passes LVS
+   and reads an imbalance of 1.94 dB at tt (``signoff sim ... sp --corner
+   tt`` on a patched copy).
+
+The balun pair's strips at 125 C
+   The pair's inner strips are now 0.6 um of diffusion between gates, with
+   one licon and mcon column, met1 0.6 um wide and two via1 columns. The
+   outer strips keep the 0.31 um end, 0.34 um met1 and one via1 column,
+   since each carries one finger. The dummies take the same 0.75 um gate
+   pitch. The common centroid is unchanged, so the islands and dummies now
+   stand 1.48 um apart and the pair is 5.67 um wider, about its own centre
+   line, so the loads, the output risers' capacitors and the VDD heads stay
+   where they were. C_L1 and RG4 move out by 2.835 um on the left and RG3 on
+   the right, and the g3, g4, gate_bias and S straps follow the pair's
+   edges. The drain exits stop 0.3 um short of the other net's next riser,
+   and the met4 risers to C_OP and C_ON moved inside the exits. At the first
+   try they sat on the exits, whose via1 then overlapped the riser stacks'
+   via1 (36 via.2 errors in ``signoff run signoff/lna_core.toml --only
+   drc``).
+
+   M3 and M4 in the netlist now carry the drawn junctions, which the
+   extracted fingers sum to exactly (``signoff extract
+   signoff/overt_balun.toml lna_core``, commit 871a481): ad = 10.8 um2,
+   as = 10.92 um2, pd = 39.6 um and ps = 51.64 um, against 5.22, 6.96, 37.74
+   and 50.32 before. ``python3 scripts/em_table.py build/gds/lna_core.gds``
+   at 871a481 exits 0. The pair's rows read 1.68 for the drain strip's 14
+   via1 cuts, 1.17 for its met1 at the band's edge, 1.51 for the source
+   strip's met1 and 2.16 for its 18 via1 cuts. The lowest rows are the eight
+   routes sized to the limit at 1.00, then the d1 bridge at 1.06 and M2's
+   drain band at 1.10. DRC, LVS and PEX pass (``signoff run
+   signoff/lna_core.toml --only drc,lvs,pex``, same commit).
+
+   The wider strips moved the phase error by 0.21 degrees at most with C_L1
+   at 17.25 um (``signoff sim signoff/overt_balun.toml sp --corner CORNER``
+   on the extracted core, the work tree of 871a481 before the trim). C_L1 is
+   now 17.3 um in both views, which brings ss_hot and ff_cold within 0.25
+   degrees of each other. The stack reads 3.67 mA at tt because gm_bias's
+   reference is not yet resized.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Imbalance tt / ss_hot / ff_cold (dB)
+        - Phase error tt / ss_hot / ff_cold (deg)
+      * - 89e7d01, C_L1 17.25 um
+        - 0.032 / 0.296 / 0.194
+        - 0.73 / 3.41 / 3.71
+      * - wider strips, C_L1 17.25 um
+        - 0.028 / 0.303 / 0.192
+        - 0.86 / 3.20 / 3.80
+      * - 871a481, C_L1 17.3 um
+        - 0.027 / 0.306 / 0.192
+        - 0.70 / 3.42 / 3.67
+
+   At 871a481 the gain reads 25.90, 25.26 and 25.49 dB and the worst S11
+   in the band -14.34, -12.16 and -14.33 dB at tt, ss_hot and ff_cold. The
+   no_cl1 and split_load fault patches were regenerated against the new
+   lines, and all three layout and netlist faults apply and build with
+   ``make -B gds``.
 
 gm_bias
 -------

@@ -45,9 +45,14 @@ from block simulations at each corner, and is compared with the extracted
 macro's gain.
 
 The drawn core carries its DC branch on straps and via arrays sized for
-4.4 mA at half the kit's current-density limits, and M1's mirror (1:8) is
-drawn as fingers of M1's and M2's own rows. The pair's gates take their DC
-from one node filtered to the supply, and the bias starts from 1.55 V.
+4.4 mA, and LS for 4.95 mA, against the kit's current-density limits derated
+from 90 to 125 C by Black's law (3.3 times, `scripts/em_table.py`). M1's
+mirror (1:8) is drawn as fingers of M1's and M2's own rows, with M1D's
+source on LS beside M1's, so the ratio does not depend on the board's Ls.
+gm_bias holds M1's reference low after any power-down until M2's cascode
+bias is up, so the core restarts without overshoot. The pair's gates take
+their DC from one node filtered to the supply, and the bias starts from
+1.55 V. An open ATEST is held to 5 nA and 5 mV in off and normal modes.
 Every bench takes a band parameter and prints the frequency that it ran
 at. The GPS L1 state (BAND high, two switched-capacitor banks) is not built
 yet, so the L1 rows measure the L2-tuned core at 1.57542 GHz and the ones
