@@ -1,3 +1,3 @@
 * written by scripts/calibrate_detector.py from the detector bench at tt (make calibrate)
-* gain 25.8278 dB, readings 5.1804 mV apart
-.param det_k=0.475703
+* gain 25.5676 dB, readings 4.8725 mV apart
+.param det_k=0.47506

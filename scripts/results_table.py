@@ -172,13 +172,15 @@ def detector_constant(path=DETECTOR_CONSTANT):
 def test_mode_example(log, run, constant):
     """The datasheet's worked gain reading, from one detector run and the constant it used."""
     printed = read_figures(Path(log))
-    needed = ("reading_low_v", "reading_high_v", "gain_det_db", "gain_sim_db")
+    needed = ("reading_low_v", "reading_high_v", "gain_sim_db")
     missing = [name for name in needed if name not in printed]
     if missing:
         raise SystemExit(f"{log} printed no {', '.join(missing)}")
     low, high = (emf_peak(level) for level in (-45.0, -35.0))
     difference = printed["reading_low_v"] - printed["reading_high_v"]
     ratio = difference / (constant * (high**2 - low**2))
+    # the output peak per EMF peak, times two for gain over half the EMF
+    reported_db = 10 * math.log10(4 * ratio)
     rows = [("ATEST at -45 dBm", f"{1e3 * printed['reading_low_v']:.3f} mV"),
             ("ATEST at -35 dBm", f"{1e3 * printed['reading_high_v']:.3f} mV"),
             ("difference", f"{1e3 * difference:.3f} mV"),
@@ -191,7 +193,7 @@ def test_mode_example(log, run, constant):
     for quantity, value in rows:
         lines += [f"   * - {quantity}", f"     - {value}"]
     lines += ["", f"The ratio is {1e3 * difference:.3f}e-3 / ({constant:g} x {high**2 - low**2:.4e}) = {ratio:.1f}, "
-              f"or {10 * math.log10(ratio):.2f} dB, and the reported gain is {printed['gain_det_db']:.2f} dB. "
+              f"or {10 * math.log10(ratio):.2f} dB, and the reported gain is {reported_db:.2f} dB. "
               f"The gain simulated in ``.ac`` in the same run is {printed['gain_sim_db']:.2f} dB."]
     return "\n".join(lines)
 

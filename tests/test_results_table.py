@@ -83,11 +83,12 @@ def test_place_missing_fails(case_path):
 def test_example_uses_the_decks_constant(case_path):
     # readings 6.324 mV apart with k = 0.5 give (6.324e-3 / (0.5 x 1.1384e-4)) = 111.1, 20.46 dB
     log = case_path / "run.log"
-    log.write_text("reading_low_v = 0.425910\nreading_high_v = 0.419586\ngain_det_db = 26.48\ngain_sim_db = 26.37\n")
+    log.write_text("reading_low_v = 0.425910\nreading_high_v = 0.419586\ngain_sim_db = 26.37\n")
     text = results.test_mode_example(log, "a run", 0.5)
     assert "     - 0.5 V/V^2" in text
     assert "= 111.1, or 20.46 dB" in text
     assert "     - 6.324 mV" in text
+    assert "the reported gain is 26.48 dB" in text
 
 
 def test_example_needs_every_reading(case_path):
