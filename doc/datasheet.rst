@@ -595,6 +595,32 @@ turns the output peak per EMF peak into gain per half EMF.
 
 .. example start
 
+.. written by scripts/results_table.py; do not edit by hand
+
+As an example, the detector bench at tt (make calibrate at commit 04fdec6, lna_core extracted, the rest schematic) read these values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - ATEST at -45 dBm
+     - 426.037 mV
+   * - ATEST at -35 dBm
+     - 421.165 mV
+   * - difference
+     - 4.873 mV
+   * - A(-45 dBm), EMF peak of 50 ohm at -45 dBm
+     - 3.557 mV
+   * - A(-35 dBm)
+     - 11.247 mV
+   * - A(-35)^2 - A(-45)^2
+     - 1.1384e-04 V^2
+   * - k
+     - 0.47506 V/V^2
+
+The ratio is 4.873e-3 / (0.47506 x 1.1384e-04) = 90.1, or 19.55 dB, and the reported gain is 25.57 dB. The gain simulated in ``.ac`` in the same run is 25.57 dB.
+
 .. example end
 
 With EN low
