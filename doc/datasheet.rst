@@ -5,7 +5,7 @@ overt_balun is a low-noise amplifier for the GPS L2 band at 1.227 GHz with an
 active balun, built as a hard macro on SKY130. It takes a single-ended 50 ohm
 antenna feed through an off-chip inductor Lg and drives the mixer's input
 pair differentially, with at least 18 dB of voltage gain from one 1.8 V
-supply and 3.49 mA (tt, extracted lna_core, in the sign-off run named
+supply and 3.36 mA (tt, extracted lna_core, in the sign-off run named
 under Performance). The balun stage is stacked on the first stage's cascode
 through the choke L1, so both stages share one branch current. A test mode
 lets a production tester read the gain as a DC voltage on one analog pin,
@@ -84,8 +84,8 @@ Modes
 EN alone switches the amplifier in the application. The enables are decoded
 by mode_logic, ten sky130_fd_sc_hd cells placed and routed by the kit's
 OpenROAD flow. The routed netlist is what every whole-circuit bench
-simulates. The branch current settles within 2% in at most 1.83 us after
-the supply ramp or EN (the startup row below).
+simulates. The branch current settles within 2% in at most 2.10 us after
+the supply ramp or EN (ss_hot, the startup row below).
 
 Operating conditions
 --------------------
@@ -105,7 +105,13 @@ Operating conditions
      - one gate of the mixer driver's nfet_01v8 pair (W 24 um, L 0.15 um),
        biased at 0.9 V through 10 kohm, drain into about 240 ohm
    * - Ls and L1
-     - 1.4 nH (Q 8) and 24 nH (Q 4), lumped, inside the macro
+     - 1.4 nH (Q 8) and 24 nH (Q 4), outside the macro (Ls a bond wire or
+       package trace to ground, L1 an off-chip choke). The netlist's top
+       level holds them as lumped models for simulation.
+   * - DC resistance of Ls
+     - 0.1 ohm up to its Q-8 loss at 1.227 GHz (1.35 ohm). M1's mirror has
+       its source on LS too, so the stack moves by about 0.1% over that
+       range (3.875 to 3.879 mA at ff_cold, ``.ci/run`` on a clean clone of commit 408ca7f).
 
 Sign-off corners
 ----------------
@@ -501,8 +507,7 @@ and X follow VDD. The pair's gates take their DC from one node filtered to
 the supply, so ripple reaches both gates alike. The table gives the worst
 gain from the supply to V(RF_OUTP - RF_OUTN) from 1 to 100 MHz with the
 mixer loads in place, and the worst gain from the supply to S and to X, all
-from the psrr bench with lna_core extracted (``make check`` at commit
-b347b80). The project holds the differential figure at -13 dB or better at
+from the psrr bench with lna_core extracted (``.ci/run`` on a clean clone of commit 408ca7f). The project holds the differential figure at -13 dB or better at
 every corner.
 
 .. list-table::
@@ -514,57 +519,73 @@ every corner.
      - S (dB)
      - X (dB)
    * - tt
-     - -14.7
-     - 63
+     - -14.4
+     - 60
      - -12.4
-     - -12.1
+     - -12.2
    * - ss_hot
-     - -15.3
-     - 50
-     - -14.3
-     - -14.0
+     - -15.1
+     - 46
+     - -14.4
+     - -14.1
    * - ss_cold
-     - -15.2
-     - 50
-     - -13.6
-     - -12.9
+     - -14.6
+     - 48
+     - -13.7
+     - -13.0
    * - ff_cold
-     - -13.9
-     - 79
+     - -13.4
+     - 72
      - -10.4
-     - -10.2
+     - -10.3
 
-The stack current is 3.40 mA at tt, 3.13 mA at ss_hot, 2.94 mA at ss_cold
-and 3.84 mA at ff_cold. Over 20 mismatch samples at ss_cold its spread is
+The stack current is 3.36 mA at tt, 3.06 mA at ss_hot, 2.92 mA at ss_cold
+and 3.87 mA at ff_cold. Over 20 mismatch samples at ss_cold its spread is
 3.3% of the mean (the project holds it at 4.5%), and every sample stays in
 the function bench's window of 2.64 to 3.96 mA. The bias starts from a
-supply of 1.55 V at ss_cold and settles in 2.08 to 2.37 us in each of 20
-mismatch samples, and from the nominal supply in 1.78 to 2.03 us at the four
-corners.
+supply of 1.55 V at ss_cold and settles in 2.23 to 2.44 us in each of 20 mismatch
+samples, and from the nominal supply in 1.90 to 2.10 us at the four
+corners. After EN-low pulses of 20 ns, 100 ns, 500 ns and 2 us with VDD up,
+the stack never exceeds its settled value by more than 0.02% (restart_peak
+1.0001 at every corner), because gm_bias holds M1's reference low until
+M2's cascode bias is up. The pair's gate node comes back within 5 mV of its
+settled value 1.91 to 3.37 us after EN. All from ``.ci/run`` on a clean clone of commit 408ca7f.
 
 Curves
 ------
 
 Each figure names the run that made its data on its face. Gain and S11,
-compression, and imbalance and phase error come from the sign-off run of
-``.ci/run`` on a clean clone of commit a6a89fd and from the model's records
-(``make model-records``) of that run. NF, the detector's transfer curve and
-the start-up come from ``make curves`` on a clean clone of commit 056cf84,
-which runs sweeps of its own outside CI (22 minutes). They show the core
-before the repairs of this round (the mirror, the filtered gate bias and the
-start-up), and were not run again on the repaired macro, so the performance
-table above is the reference for those figures. The sign-off run's
-S-parameter sweep has 40 points a decade, so the balance figure marks the
-simulated points and draws a spline between them.
+compression, imbalance and phase error, and the drawn core come from the
+sign-off run of ``.ci/run`` on a clean clone of commit 408ca7f, and the
+model's curves from the model's records (``make model-records``) of that
+run. NF, the
+detector's transfer curve and the start-up come from ``make curves`` on a
+clean clone of commit 056cf84, which runs sweeps of its own outside CI
+(22 minutes). They show the core before the last two rounds of repairs
+(the mirror, the filtered gate bias, the start-up, the restart hold and the
+resized reference), and were not run again, so the performance table above
+is the reference for those figures. The sign-off run's S-parameter sweep has
+40 points a decade, so the balance figure marks the simulated points and
+draws a spline between them.
 
-The transistors' IIP3 from a two-tone transient at tt (tones of -40 dBm at
-1226 and 1228 MHz, ``make two-tone`` at commit 647a742) is -11.23 dBm,
-against the model's -11.16 dBm in the performance table.
+In the performance table the model's entry in the ip1db rows is its IIP3
+less 9.6 dB, the rule for a memoryless cubic, and not a compression figure
+of its own. In the sign-off run of commit 408ca7f it reads -0.03 to
+0.64 dB above the extracted p1db row (0.49, -0.03, 0.50 and 0.64 dB at tt,
+ss_hot, ss_cold and ff_cold). The model's NF in the nf rows is its closed
+form from each source's density, 0.03 to 0.04 dB above the noise bench on
+the extracted core in that run. model_iip3 is the model's own figure and is never measured on
+the transistors. The transistors' IIP3 from a two-tone transient at tt
+(tones of -40 dBm at 1226 and 1228 MHz, ``make two-tone`` at commit 647a742,
+before the last two rounds of repairs) was -11.23 dBm as the mean of its two
+sides. The reduction now reports the lower side, and ``make two-tone`` was
+not run again.
 
-The model's detector record uses the conversion constant fixed at tt. Its
-fall from -45 to -35 dBm differs from the detector bench's by +0.10, +0.63,
--0.64 and -0.07 dB at tt, ss_hot, ss_cold and ff_cold, which is the
-constant's own drift over the corners (the detector row above).
+The model's detector record uses the conversion constant fixed at tt. In
+the records of the sign-off run of commit 408ca7f its fall from -45 to
+-35 dBm differs from the detector bench's by +0.11, +0.68, -0.61 and
+-0.11 dB at tt, ss_hot, ss_cold and ff_cold, which is the constant's own
+drift over the corners.
 
 .. image:: gain_s11.png
 
