@@ -176,7 +176,7 @@ Performance
 
 .. written by scripts/results_table.py; do not edit by hand
 
-Each cell gives the figure with lna_core extracted and the rest schematic (bash .ci/run (make check) on a clean clone of commit a6a89fd, 2026-12-24), then on the schematics (make schematic at commit 503d014, 2026-12-24), then the model's, from the model bench of the same sign-off run. Mismatch rows give the worst of their samples (stack_spread its sigma over mean). A dash is a figure that the run does not make.
+Each cell gives the figure with lna_core extracted and the rest schematic (bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24), then on the schematics (make schematic at commit 408ca7f, 2026-12-24, run beside the sign-off run at low priority, so its p1db and detector runs and three of its function runs reached signoff's 30-minute time-out, and those cells are blank), then the model's, from the model bench of the same sign-off run. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by. A dash is a figure that the run does not make.
 
 .. list-table::
    :header-rows: 1
@@ -191,31 +191,31 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - gain
      - ≥ 18
      - dB
-     - 25.83 / 26.55 / 25.97
-     - 25.25 / 26.1 / 25.4
-     - 27.98 / 28.75 / 28.15
-     - 25.47 / 26.05 / 25.58
+     - 25.57 / 26.36 / 25.72
+     - 24.94 / 25.89 / 25.14
+     - 27.73 / 28.58 / 27.92
+     - 25.24 / 25.88 / 25.32
    * - nf
      - ≤ 5
      - dB
-     - 2.711 / 2.527 / 2.635
-     - 4.134 / 3.811 / 3.989
-     - 2.124 / 1.964 / 2.038
-     - 1.807 / 1.72 / 1.788
+     - 2.834 / 2.642 / 2.868
+     - 4.303 / 3.961 / 4.343
+     - 2.224 / 2.058 / 2.251
+     - 1.9 / 1.813 / 1.932
    * - nf_typical (stretch)
      - ≤ 3.5
      - dB
-     - 2.711 / 2.527 / 2.635
+     - 2.834 / 2.642 / 2.868
      - 
      - 
      - 
    * - s11
      - ≤ -8
      - dB
-     - -13.84 / -15.62 / -13.77
-     - -11.27 / -13.96 / -11.2
-     - -13.77 / -17.51 / -13.78
-     - -15.06 / -14.32 / -14.96
+     - -13.62 / -14.59 / -13.48
+     - -11.44 / -13.58 / -11.22
+     - -14.06 / -16.57 / -13.93
+     - -13.97 / -12.86 / -13.91
    * - stability
      - ≥ 1
      - 
@@ -226,122 +226,122 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - imbalance
      - ≤ 1
      - dB
-     - 0.03886 / 0.09467 / 0.0594
-     - 0.2776 / 0.2131 / 0.252
-     - 0.07947 / 0.1339 / 0.1018
-     - 0.2017 / 0.2505 / 0.2164
+     - 0.02782 / 0.09327 / 0.0535
+     - 0.2878 / 0.2143 / 0.2599
+     - 0.06769 / 0.1292 / 0.091
+     - 0.1927 / 0.2508 / 0.214
    * - phase_error
      - ≤ 8
      - deg
-     - 0.7735 / 1.659 / 1.224
-     - 3.307 / 2.126 / 2.634
-     - 2.775 / 1.815 / 2.245
-     - 3.728 / 4.397 / 3.992
+     - 0.705 / 1.712 / 1.322
+     - 3.379 / 2.012 / 2.461
+     - 2.863 / 1.76 / 2.166
+     - 3.668 / 4.418 / 4.055
    * - imbalance_mismatch
      - ≤ 1
      - dB
-     - 0.2468 / 0.266
+     - 0.1588 (worst of 20 samples) / 0.3076 (worst of 20 samples)
      - 
      - 
      - 
    * - phase_error_mismatch
      - ≤ 8
      - deg
-     - 1.006 / 1.83
+     - 0.9434 (worst of 20 samples) / 1.83 (worst of 20 samples)
      - 
      - 
      - 
    * - ip1db
      - ≥ -28
      - dBm
-     - -21.46 / -21.97 / -20.76
-     - -22.49 / -23.24 / -22.46
-     - -21.72 / -22.36 / -20.84
-     - -20.85 / -21.25 / -19.92
+     - -21.37 / - / -20.88
+     - -22.07 / - / -22.11
+     - -21.79 / - / -21.3
+     - -20.93 / - / -20.28
    * - detector
      - ≤ 3
      - dB
-     - 3e-06 / 0.03665
-     - 0.5234 / 0.4991
-     - 0.7751 / 0.8129
-     - 0.1548 / 0.1868
+     - 4.335e-06 / -
+     - 0.5302 / -
+     - 0.7682 / -
+     - 0.155 / -
    * - test_shift
      - ≤ 0.3
      - dB
-     - 0.004056 / 0.003666
-     - 0.00448 / 0.003888
-     - 0.004728 / 0.004142
-     - 0.003747 / 0.00354
+     - 0.004169 / 0.003714
+     - 0.004656 / 0.003975
+     - 0.004889 / 0.004219
+     - 0.003809 / 0.003561
    * - power
      - ≤ 8
      - mW
-     - 7.151 / 7.151
+     - 6.999 / 6.999
      - 
      - 
      - 
    * - function_typical
      - ≥ 18
      - dB
-     - 25.81 / 26.53
+     - 25.55 / -
      - 
      - 
      - 
    * - function
      - ≥ 18
      - dB
-     - 25.81 / 26.53
-     - 25.23 / 26.08
-     - 27.96 / 28.74
-     - 25.45 / 26.04
+     - 25.55 / -
+     - 24.92 / -
+     - 27.71 / -
+     - 25.23 / -
    * - startup
      - ≤ 10
      - us
-     - 1.782 / 1.763
-     - 2.027 / 2.01
-     - 1.885 / 1.86
-     - 1.863 / 1.858
+     - 1.9 / 1.872
+     - 2.099 / 2.078
+     - 2.026 / 1.989
+     - 1.944 / 1.923
    * - model_agreement
      - ≤ 1
      - dB
-     - 0.1347 / -
-     - 0.1562 / -
-     - 0.1666 / -
-     - 0.1122 / -
+     - 0.1492 / -
+     - 0.1981 / -
+     - 0.1959 / -
+     - 0.0777 / -
    * - model_iip3 (stretch)
      - ≥ -18
      - dBm
-     - -11.16 / -
-     - -12.86 / -
-     - -11.24 / -
-     - -10.32 / -
+     - -11.28 / -
+     - -12.51 / -
+     - -11.7 / -
+     - -10.68 / -
    * - gain_l1
      - ≥ 18
      - dB
-     - 22.06 / 23.19
-     - 20.7 / 21.97
-     - 23.75 / 24.91
-     - 22.39 / 23.38
+     - 21.8 / 23.05 / 21.88
+     - 20.36 / 21.77 / 20.51
+     - 23.48 / 24.77 / 23.63
+     - 22.19 / 23.28 / 22.21
    * - nf_l1
      - ≤ 5
      - dB
-     - 4.659 / 4.165
-     - 7.03 / 6.369
-     - 3.992 / 3.589
-     - 2.981 / 2.661
+     - 4.797 / 4.282 / 4.891
+     - 7.228 / 6.53 / 7.348
+     - 4.107 / 3.686 / 4.191
+     - 3.075 / 2.748 / 3.152
    * - nf_typical_l1 (stretch)
      - ≤ 3.5
      - dB
-     - 4.659 / 4.165
+     - 4.797 / 4.282 / 4.891
      - 
      - 
      - 
    * - s11_l1
      - ≤ -8
      - dB
-     - -6.367 / -7.841
-     - -5.164 / -6.255
-     - -6.026 / -7.247
-     - -7.984 / -10.09
+     - -6.813 / -8.381 / -6.684
+     - -5.474 / -6.54 / -5.313
+     - -6.483 / -7.774 / -6.352
+     - -8.672 / -11.17 / -8.656
    * - stability_l1
      - ≥ 1
      - 
@@ -352,80 +352,80 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - imbalance_l1
      - ≤ 1
      - dB
-     - 0.1368 / 0.1924
-     - 0.3719 / 0.3128
-     - 0.06717 / 0.1166
-     - 0.3761 / 0.428
+     - 0.1296 / 0.1796 / 0.1234
+     - 0.3744 / 0.3305 / 0.395
+     - 0.0597 / 0.09928 / 0.045
+     - 0.3685 / 0.4202 / 0.3706
    * - phase_error_l1
      - ≤ 8
      - deg
-     - 14.35 / 12.91
-     - 22.43 / 20.67
-     - 17.53 / 16.06
-     - 9 / 7.81
+     - 14.47 / 12.83 / 13.52
+     - 22.53 / 20.45 / 21.17
+     - 17.67 / 15.97 / 16.62
+     - 9.105 / 7.777 / 8.456
    * - imbalance_mismatch_l1
      - ≤ 1
      - dB
-     - 
+     - 0.2168 (worst of 20 samples) / 0.3894 (worst of 20 samples)
      - 
      - 
      - 
    * - phase_error_mismatch_l1
      - ≤ 8
      - deg
-     - 
+     - 14.68 (worst of 20 samples) / 13.15 (worst of 20 samples)
      - 
      - 
      - 
    * - ip1db_l1
      - ≥ -28
      - dBm
-     - -17.89 / -18.92
-     - -18.32 / -19.49
-     - -17.74 / -18.78
-     - -17.89 / -18.73
+     - -18.14 / -19.12 / -17.75
+     - -18.11 / -19.31 / -18.13
+     - -18.45 / -19.33 / -18.03
+     - -18.44 / -19.19 / -17.95
    * - detector_l1
      - ≤ 3
      - dB
-     - 0.05645 / 0.05195
-     - 0.5584 / 0.5229
-     - 0.7206 / 0.7313
-     - 0.06136 / 0.08654
+     - 0.0639 / 0.05023
+     - 0.5378 / 0.5699
+     - 0.7103 / 0.7234
+     - 0.05812 / 0.08518
    * - test_shift_l1
      - ≤ 0.3
      - dB
-     - 0.004987 / 0.004365
-     - 0.005738 / 0.004847
-     - 0.006017 / 0.005122
-     - 0.004364 / 0.004004
+     - 0.005156 / 0.004442
+     - 0.005998 / 0.004986
+     - 0.006251 / 0.005238
+     - 0.004462 / 0.004041
    * - function_l1
      - ≥ 18
      - dB
-     - 22.04 / 23.18
-     - 20.68 / 21.95
-     - 23.73 / 24.89
-     - 22.38 / 23.37
+     - 21.78 / 23.03
+     - 20.34 / 21.75
+     - 23.47 / 24.76
+     - 22.18 / 23.26
    * - model_agreement_l1
      - ≤ 1
      - dB
-     - 0.0576 / -
-     - 0.0928 / -
-     - 0.107 / -
-     - 0.0334 / -
+     - 0.0864 / -
+     - 0.1444 / -
+     - 0.1491 / -
+     - 0.0196 / -
    * - s11_lower_band (stretch)
      - ≤ -8
      - dB
-     - -12.85 / -12.88
-     - -10.99 / -12.74
-     - -13.38 / -15.1
-     - -12.67 / -11.42
+     - -12.35 / -12.02
+     - -11.23 / -12.18
+     - -13.56 / -14.01
+     - -11.71 / -10.43
    * - s11_upper_band (stretch)
      - ≤ -8
      - dB
-     - -6.038 / -7.393
-     - -4.908 / -5.917
-     - -5.726 / -6.854
-     - -7.545 / -9.457
+     - -6.462 / -7.898
+     - -5.207 / -6.187
+     - -6.16 / -7.347
+     - -8.188 / -10.45
    * - logic_bench
      - ≤ 0
      - 
@@ -457,45 +457,115 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - function_modes
      - ≤ 0
      - 
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+     - 0 / -
+     - 0 / -
+     - 0 / -
+     - 0 / -
    * - bias_loop_phase_margin
      - ≥ 45
      - deg
-     - 79.05 / 79.05
-     - 73.01 / 73.01
-     - 92.05 / 92.05
-     - 85.05 / 85.04
+     - 79.86 / 79.86
+     - 73.98 / 73.98
+     - 92.45 / 92.44
+     - 85.69 / 85.69
    * - psrr
      - ≤ -13
      - dB
-     - -14.75 / -14.67
-     - -15.25 / -15.15
-     - -15.19 / -15.14
-     - -13.87 / -13.78
+     - -14.42 / -14.37
+     - -15.12 / -15.05
+     - -14.63 / -14.6
+     - -13.43 / -13.36
    * - stack_spread
      - ≤ 0.045
      - 
      - 
      - 
-     - 
+     - 0.03283 (sigma/mean of 20 samples) / 0.03209 (sigma/mean of 20 samples)
      - 
    * - startup_low_supply
      - ≤ 10
      - us
      - 
      - 
-     - 
+     - vdd=1.55: 2.44 (worst of 20 samples) / vdd=1.55: 2.367 (worst of 20 samples)
      - 
    * - function_modes_mismatch
      - ≤ 0
      - 
-     - 0 / 0
+     - 
+     - 
+     - 0 (worst of 20 samples) / 0 (worst of 20 samples)
+     - 
+   * - restart_peak
+     - ≤ 1.3
+     - 
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - stack_low_ls_resistance
+     - ≥ 2.64 and ≤ 3.96
+     - mA
      - 
      - 
      - 
+     - ls_rdc=0.1: 3.879 / ls_rdc=0.1: 3.867
+   * - power_supply_range (stretch)
+     - ≤ 8
+     - mW
+     - vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 / vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433
+     - vdd=1.71: 6.057; vdd=1.8: 6.43; vdd=1.89: 6.806 / vdd=1.71: 6.069; vdd=1.8: 6.443; vdd=1.89: 6.82
+     - vdd=1.71: 5.778; vdd=1.8: 6.154; vdd=1.89: 6.533 / vdd=1.71: 5.794; vdd=1.8: 6.171; vdd=1.89: 6.551
+     - vdd=1.71: 7.353; vdd=1.8: 7.897; vdd=1.89: 8.447 / vdd=1.71: 7.332; vdd=1.8: 7.875; vdd=1.89: 8.423
+   * - f0_sp_l1
+     - ≥ 1575.4 and ≤ 1575.5
+     - MHz
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+   * - f0_noise_l1
+     - ≥ 1575.4 and ≤ 1575.5
+     - MHz
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+   * - f0_p1db_l1
+     - ≥ 1575.4 and ≤ 1575.5
+     - MHz
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+   * - f0_detector_l1
+     - ≥ 1575.4 and ≤ 1575.5
+     - MHz
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+   * - f0_test_mode_l1
+     - ≥ 1575.4 and ≤ 1575.5
+     - MHz
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+   * - f0_function_l1
+     - ≥ 1575.4 and ≤ 1575.5
+     - MHz
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+   * - f0_model_l1
+     - ≥ 1575.4 and ≤ 1575.5
+     - MHz
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
 
 .. results end
 
@@ -618,7 +688,7 @@ turns the output peak per EMF peak into gain per half EMF.
 
 .. written by scripts/results_table.py; do not edit by hand
 
-As an example, the detector bench at tt (make calibrate at commit 04fdec6, lna_core extracted, the rest schematic) read these values:
+As an example, the detector bench at tt (bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24) read these values:
 
 .. list-table::
    :header-rows: 1

@@ -51,6 +51,11 @@ def read_values(path):
     return values, netlists
 
 
+def figure(value):
+    """Four significant digits, and two decimals from 1000 up, so 1575.42 MHz does not read as 1575."""
+    return f"{value:.2f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
 def cell_text(entries, upper):
     """One corner's entries of a row: a figure, the worst of its samples, or its statistic, each
     after its conditions."""
@@ -60,11 +65,11 @@ def cell_text(entries, upper):
     parts = []
     for (conditions, statistic, sampled), found in sorted(groups.items()):
         if statistic:
-            text = f"{found[-1]:.4g} ({statistic})"
+            text = f"{figure(found[-1])} ({statistic})"
         elif sampled:
-            text = f"{(max(found) if upper else min(found)):.4g} (worst of {len(found)} samples)"
+            text = f"{figure(max(found) if upper else min(found))} (worst of {len(found)} samples)"
         else:
-            text = f"{found[-1]:.4g}"
+            text = figure(found[-1])
         parts.append(f"{conditions}: {text}" if conditions else text)
     return "; ".join(parts)
 
@@ -146,12 +151,12 @@ def datasheet_table(models_csv, schematic_csv, model_runs, caption):
             if parts == ["-", "-"]:
                 cells.append("")
                 continue
-            figure = MODEL_FIGURES.get(row)
-            if figure:
+            printed = MODEL_FIGURES.get(row)
+            if printed:
                 band = 1 if row.endswith("_l1") else 0
-                if figure not in model[(corner, band)]:
-                    raise SystemExit(f"the model bench printed no {figure} at {corner} in band {band}")
-                parts.append(f"{model[(corner, band)][figure]:.4g}")
+                if printed not in model[(corner, band)]:
+                    raise SystemExit(f"the model bench printed no {printed} at {corner} in band {band}")
+                parts.append(figure(model[(corner, band)][printed]))
             cells.append(" / ".join(parts))
         lines += [f"   * - {label}", f"     - {bound}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(lines)

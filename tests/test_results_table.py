@@ -15,6 +15,7 @@ spec.loader.exec_module(results)
 # one entry of each form that a sign-off run writes
 VALUES = """row,where,value,unit,netlist
 gain,tt,25.83,dB,schematic
+f0_sp_l1,tt band=1,1575.42,MHz,schematic
 gain,ss_hot,25.25,dB,schematic
 gain_l1,ss_cold band=1,23.75,dB,schematic
 phase_error_mismatch_l1,tt band=1 sample 1,14.79,deg,schematic
@@ -29,6 +30,7 @@ stack_spread,"ss_cold, sigma/mean of 20 samples",0.03338,,schematic
 ROWS = {
     "gain": ("gain", "≥ 18", "dB", False),
     "gain_l1": ("gain_l1", "≥ 18", "dB", False),
+    "f0_sp_l1": ("f0_sp_l1", "≥ 1575.4 and ≤ 1575.5", "MHz", True),
     "phase_error_mismatch_l1": ("phase_error_mismatch_l1", "≤ 8", "deg", True),
     "startup_low_supply": ("startup_low_supply", "≤ 10", "us", True),
     "gain_spread": ("gain_spread", "≥ 18", "dB", False),
@@ -48,6 +50,8 @@ def table(case_path):
 def test_plain_entries_under_their_corner(table):
     assert table["gain"] == ["25.83", "25.25", "", ""]
     assert table["gain_l1"] == ["", "", "23.75", ""]
+    # a frequency in MHz keeps the digits that its window needs
+    assert table["f0_sp_l1"] == ["1575.42", "", "", ""]
 
 
 def test_failing_sampled_row_is_never_blank(table):

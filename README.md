@@ -73,103 +73,129 @@ and the routing, antenna and unrouted-net count, from the OpenROAD flow that
 
 <!-- results start -->
 <!-- written by scripts/results_table.py; do not edit by hand -->
-Whole macro, from bash .ci/run (make check) on a clean clone of commit a6a89fd, 2026-12-24. Mismatch columns give the worst of the samples, or their sigma over mean for stack_spread.
+Whole macro, from bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | mismatch | Unit | Netlists |
-|---|---|---|---|---|---|---|---|---|
-| gain | ≥ 18 | 25.83 | 25.25 | 27.98 | 25.47 |  | dB | lna_core extracted, the rest schematic |
-| nf | ≤ 5 | 2.711 | 4.134 | 2.124 | 1.807 |  | dB | lna_core extracted, the rest schematic |
-| nf_typical (stretch) | ≤ 3.5 | 2.711 |  |  |  |  | dB | lna_core extracted, the rest schematic |
-| s11 | ≤ -8 | -13.84 | -11.27 | -13.77 | -15.06 |  | dB | lna_core extracted, the rest schematic |
-| stability | ≥ 1 | 1.038 | 1.049 | 1.048 | 1.029 |  |  | lna_core extracted, the rest schematic |
-| imbalance | ≤ 1 | 0.03886 | 0.2776 | 0.07947 | 0.2017 | 0.2468 | dB | lna_core extracted, the rest schematic |
-| phase_error | ≤ 8 | 0.7735 | 3.307 | 2.775 | 3.728 | 1.006 | deg | lna_core extracted, the rest schematic |
-| ip1db | ≥ -28 | -21.46 | -22.49 | -21.72 | -20.85 |  | dBm | lna_core extracted, the rest schematic |
-| detector | ≤ 3 | 3e-06 | 0.5234 | 0.7751 | 0.1548 |  | dB | lna_core extracted, the rest schematic |
-| test_shift | ≤ 0.3 | 0.004056 | 0.00448 | 0.004728 | 0.003747 |  | dB | lna_core extracted, the rest schematic |
-| power | ≤ 8 | 7.151 |  |  |  |  | mW | lna_core extracted, the rest schematic |
-| function_typical | ≥ 18 | 25.81 |  |  |  |  | dB | lna_core extracted, the rest schematic |
-| function | ≥ 18 | 25.81 | 25.23 | 27.96 | 25.45 |  | dB | lna_core extracted, the rest schematic |
-| startup | ≤ 10 | 1.782 | 2.027 | 1.885 | 1.863 |  | us | lna_core extracted, the rest schematic |
-| model_agreement | ≤ 1 | 0.1347 | 0.1562 | 0.1666 | 0.1122 |  | dB | the model, against the macro with lna_core extracted |
-| model_iip3 (stretch) | ≥ -18 | -11.16 | -12.86 | -11.24 | -10.32 |  | dBm | the model, against the macro with lna_core extracted |
-| gain_l1 | ≥ 18 | 22.06 | 20.7 | 23.75 | 22.39 |  | dB | lna_core extracted, the rest schematic |
-| nf_l1 | ≤ 5 | 4.659 | 7.03 | 3.992 | 2.981 |  | dB | lna_core extracted, the rest schematic |
-| nf_typical_l1 (stretch) | ≤ 3.5 | 4.659 |  |  |  |  | dB | lna_core extracted, the rest schematic |
-| s11_l1 | ≤ -8 | -6.367 | -5.164 | -6.026 | -7.984 |  | dB | lna_core extracted, the rest schematic |
-| stability_l1 | ≥ 1 | 1.038 | 1.049 | 1.048 | 1.029 |  |  | lna_core extracted, the rest schematic |
-| imbalance_l1 | ≤ 1 | 0.1368 | 0.3719 | 0.06717 | 0.3761 |  | dB | lna_core extracted, the rest schematic |
-| phase_error_l1 | ≤ 8 | 14.35 | 22.43 | 17.53 | 9 |  | deg | lna_core extracted, the rest schematic |
-| imbalance_mismatch_l1 | ≤ 1 |  |  |  |  | 0.3375 | dB | lna_core extracted, the rest schematic |
-| phase_error_mismatch_l1 | ≤ 8 |  |  |  |  | 14.79 | deg | lna_core extracted, the rest schematic |
-| ip1db_l1 | ≥ -28 | -17.89 | -18.32 | -17.74 | -17.89 |  | dBm | lna_core extracted, the rest schematic |
-| detector_l1 | ≤ 3 | 0.05645 | 0.5584 | 0.7206 | 0.06136 |  | dB | lna_core extracted, the rest schematic |
-| test_shift_l1 | ≤ 0.3 | 0.004987 | 0.005738 | 0.006017 | 0.004364 |  | dB | lna_core extracted, the rest schematic |
-| function_l1 | ≥ 18 | 22.04 | 20.68 | 23.73 | 22.38 |  | dB | lna_core extracted, the rest schematic |
-| model_agreement_l1 | ≤ 1 | 0.0576 | 0.0928 | 0.107 | 0.0334 |  | dB | the model, against the macro with lna_core extracted |
-| s11_lower_band (stretch) | ≤ -8 | -12.85 | -10.99 | -13.38 | -12.67 |  | dB | lna_core extracted, the rest schematic |
-| s11_upper_band (stretch) | ≤ -8 | -6.038 | -4.908 | -5.726 | -7.545 |  | dB | lna_core extracted, the rest schematic |
-| logic_bench | ≤ 0 | 0 |  |  |  |  |  | RTL, mapped and routed cells in Icarus |
-| flow_setup_slack | ≥ 0 | 2.672 |  |  |  |  | ns | mode_logic routed by the OpenROAD flow |
-| flow_hold_slack | ≥ 0 | 0.2781 |  |  |  |  | ns | mode_logic routed by the OpenROAD flow |
-| flow_violations | ≤ 0 | 0 |  |  |  |  |  | mode_logic routed by the OpenROAD flow |
-| function_modes | ≤ 0 | 0 | 0 | 0 | 0 | 0 |  | lna_core extracted, the rest schematic |
-| bias_loop_phase_margin | ≥ 45 | 79.05 | 73.01 | 92.05 | 85.05 |  | deg | lna_core extracted, the rest schematic |
-| psrr | ≤ -13 | -14.75 | -15.25 | -15.19 | -13.87 |  | dB | lna_core extracted, the rest schematic |
-| stack_spread | ≤ 0.045 |  |  |  |  | 0.03338 |  | lna_core extracted, the rest schematic |
-| startup_low_supply | ≤ 10 |  |  |  |  | 2.367 | us | lna_core extracted, the rest schematic |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Netlists |
+|---|---|---|---|---|---|---|---|
+| gain | ≥ 18 | 25.57 | 24.94 | 27.73 | 25.24 | dB | lna_core extracted, the rest schematic |
+| nf | ≤ 5 | 2.834 | 4.303 | 2.224 | 1.9 | dB | lna_core extracted, the rest schematic |
+| nf_typical (stretch) | ≤ 3.5 | 2.834 |  |  |  | dB | lna_core extracted, the rest schematic |
+| s11 | ≤ -8 | -13.62 | -11.44 | -14.06 | -13.97 | dB | lna_core extracted, the rest schematic |
+| stability | ≥ 1 | 1.038 | 1.049 | 1.048 | 1.029 |  | lna_core extracted, the rest schematic |
+| imbalance | ≤ 1 | 0.02782 | 0.2878 | 0.06769 | 0.1927 | dB | lna_core extracted, the rest schematic |
+| phase_error | ≤ 8 | 0.705 | 3.379 | 2.863 | 3.668 | deg | lna_core extracted, the rest schematic |
+| imbalance_mismatch | ≤ 1 | 0.1588 (worst of 20 samples) |  |  |  | dB | lna_core extracted, the rest schematic |
+| phase_error_mismatch | ≤ 8 | 0.9434 (worst of 20 samples) |  |  |  | deg | lna_core extracted, the rest schematic |
+| ip1db | ≥ -28 | -21.37 | -22.07 | -21.79 | -20.93 | dBm | lna_core extracted, the rest schematic |
+| detector | ≤ 3 | 4.335e-06 | 0.5302 | 0.7682 | 0.155 | dB | lna_core extracted, the rest schematic |
+| test_shift | ≤ 0.3 | 0.004169 | 0.004656 | 0.004889 | 0.003809 | dB | lna_core extracted, the rest schematic |
+| power | ≤ 8 | 6.999 |  |  |  | mW | lna_core extracted, the rest schematic |
+| function_typical | ≥ 18 | 25.55 |  |  |  | dB | lna_core extracted, the rest schematic |
+| function | ≥ 18 | 25.55 | 24.92 | 27.71 | 25.23 | dB | lna_core extracted, the rest schematic |
+| startup | ≤ 10 | 1.9 | 2.099 | 2.026 | 1.944 | us | lna_core extracted, the rest schematic |
+| model_agreement | ≤ 1 | 0.1492 | 0.1981 | 0.1959 | 0.0777 | dB | the model, against the macro with lna_core extracted |
+| model_iip3 (stretch) | ≥ -18 | -11.28 | -12.51 | -11.7 | -10.68 | dBm | the model alone |
+| gain_l1 | ≥ 18 | 21.8 | 20.36 | 23.48 | 22.19 | dB | lna_core extracted, the rest schematic |
+| nf_l1 | ≤ 5 | 4.797 | 7.228 | 4.107 | 3.075 | dB | lna_core extracted, the rest schematic |
+| nf_typical_l1 (stretch) | ≤ 3.5 | 4.797 |  |  |  | dB | lna_core extracted, the rest schematic |
+| s11_l1 | ≤ -8 | -6.813 | -5.474 | -6.483 | -8.672 | dB | lna_core extracted, the rest schematic |
+| stability_l1 | ≥ 1 | 1.038 | 1.049 | 1.048 | 1.029 |  | lna_core extracted, the rest schematic |
+| imbalance_l1 | ≤ 1 | 0.1296 | 0.3744 | 0.0597 | 0.3685 | dB | lna_core extracted, the rest schematic |
+| phase_error_l1 | ≤ 8 | 14.47 | 22.53 | 17.67 | 9.105 | deg | lna_core extracted, the rest schematic |
+| imbalance_mismatch_l1 | ≤ 1 | 0.2168 (worst of 20 samples) |  |  |  | dB | lna_core extracted, the rest schematic |
+| phase_error_mismatch_l1 | ≤ 8 | 14.68 (worst of 20 samples) |  |  |  | deg | lna_core extracted, the rest schematic |
+| ip1db_l1 | ≥ -28 | -18.14 | -18.11 | -18.45 | -18.44 | dBm | lna_core extracted, the rest schematic |
+| detector_l1 | ≤ 3 | 0.0639 | 0.5378 | 0.7103 | 0.05812 | dB | lna_core extracted, the rest schematic |
+| test_shift_l1 | ≤ 0.3 | 0.005156 | 0.005998 | 0.006251 | 0.004462 | dB | lna_core extracted, the rest schematic |
+| function_l1 | ≥ 18 | 21.78 | 20.34 | 23.47 | 22.18 | dB | lna_core extracted, the rest schematic |
+| model_agreement_l1 | ≤ 1 | 0.0864 | 0.1444 | 0.1491 | 0.0196 | dB | the model, against the macro with lna_core extracted |
+| s11_lower_band (stretch) | ≤ -8 | -12.35 | -11.23 | -13.56 | -11.71 | dB | lna_core extracted, the rest schematic |
+| s11_upper_band (stretch) | ≤ -8 | -6.462 | -5.207 | -6.16 | -8.188 | dB | lna_core extracted, the rest schematic |
+| logic_bench | ≤ 0 | 0 |  |  |  |  | RTL, mapped and routed cells in Icarus |
+| flow_setup_slack | ≥ 0 | 2.672 |  |  |  | ns | mode_logic routed by the OpenROAD flow |
+| flow_hold_slack | ≥ 0 | 0.2781 |  |  |  | ns | mode_logic routed by the OpenROAD flow |
+| flow_violations | ≤ 0 | 0 |  |  |  |  | mode_logic routed by the OpenROAD flow |
+| function_modes | ≤ 0 | 0 | 0 | 0 | 0 |  | lna_core extracted, the rest schematic |
+| bias_loop_phase_margin | ≥ 45 | 79.86 | 73.98 | 92.45 | 85.69 | deg | lna_core extracted, the rest schematic |
+| psrr | ≤ -13 | -14.42 | -15.12 | -14.63 | -13.43 | dB | lna_core extracted, the rest schematic |
+| stack_spread | ≤ 0.045 |  |  | 0.03283 (sigma/mean of 20 samples) |  |  | lna_core extracted, the rest schematic |
+| startup_low_supply | ≤ 10 |  |  | vdd=1.55: 2.44 (worst of 20 samples) |  | us | lna_core extracted, the rest schematic |
+| function_modes_mismatch | ≤ 0 |  |  | 0 (worst of 20 samples) |  |  | lna_core extracted, the rest schematic |
+| restart_peak | ≤ 1.3 | 1 | 1 | 1 | 1 |  | lna_core extracted, the rest schematic |
+| stack_low_ls_resistance | ≥ 2.64 and ≤ 3.96 |  |  |  | ls_rdc=0.1: 3.879 | mA | lna_core extracted, the rest schematic |
+| power_supply_range (stretch) | ≤ 8 | vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 | vdd=1.71: 6.057; vdd=1.8: 6.43; vdd=1.89: 6.806 | vdd=1.71: 5.778; vdd=1.8: 6.154; vdd=1.89: 6.533 | vdd=1.71: 7.353; vdd=1.8: 7.897; vdd=1.89: 8.447 | mW | lna_core extracted, the rest schematic |
+| f0_sp_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
+| f0_noise_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
+| f0_p1db_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
+| f0_detector_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
+| f0_test_mode_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
+| f0_function_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
+| f0_model_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
 
-The lna_core configuration, from bash .ci/run (make check) on a clean clone of commit a6a89fd, 2026-12-24. Its gain row runs the whole-macro sp bench with lna_core drawn and extracted and the other blocks schematic.
+The lna_core configuration, from bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24. Its gain row runs the whole-macro sp bench with lna_core drawn and extracted and the other blocks schematic.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | mismatch | Unit | Netlists |
-|---|---|---|---|---|---|---|---|---|
-| gain | ≥ 18 | 25.83 | 25.25 | 27.98 | 25.47 |  | dB | lna_core extracted, the rest schematic |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Netlists |
+|---|---|---|---|---|---|---|---|
+| gain | ≥ 18 | 25.57 | 24.94 | 27.73 | 25.24 | dB | lna_core extracted, the rest schematic |
 
-Whole macro on the schematics, from make schematic at commit 503d014, 2026-12-24.
+Whole macro on the schematics, from make schematic at commit 408ca7f, 2026-12-24, run beside the sign-off run at low priority, so its p1db and detector runs and three of its function runs reached signoff's 30-minute time-out, and those cells are blank.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | mismatch | Unit | Netlists |
-|---|---|---|---|---|---|---|---|---|
-| gain | ≥ 18 | 26.55 | 26.1 | 28.75 | 26.05 |  | dB | every block schematic |
-| nf | ≤ 5 | 2.527 | 3.811 | 1.964 | 1.72 |  | dB | every block schematic |
-| nf_typical (stretch) | ≤ 3.5 | 2.527 |  |  |  |  | dB | every block schematic |
-| s11 | ≤ -8 | -15.62 | -13.96 | -17.51 | -14.32 |  | dB | every block schematic |
-| stability | ≥ 1 | 1.037 | 1.048 | 1.047 | 1.029 |  |  | every block schematic |
-| imbalance | ≤ 1 | 0.09467 | 0.2131 | 0.1339 | 0.2505 | 0.266 | dB | every block schematic |
-| phase_error | ≤ 8 | 1.659 | 2.126 | 1.815 | 4.397 | 1.83 | deg | every block schematic |
-| ip1db | ≥ -28 | -21.97 | -23.24 | -22.36 | -21.25 |  | dBm | every block schematic |
-| detector | ≤ 3 | 0.03665 | 0.4991 | 0.8129 | 0.1868 |  | dB | every block schematic |
-| test_shift | ≤ 0.3 | 0.003666 | 0.003888 | 0.004142 | 0.00354 |  | dB | every block schematic |
-| power | ≤ 8 | 7.151 |  |  |  |  | mW | every block schematic |
-| function_typical | ≥ 18 | 26.53 |  |  |  |  | dB | every block schematic |
-| function | ≥ 18 | 26.53 | 26.08 | 28.74 | 26.04 |  | dB | every block schematic |
-| startup | ≤ 10 | 1.763 | 2.01 | 1.86 | 1.858 |  | us | every block schematic |
-| model_agreement | ≤ 1 |  |  |  |  |  | dB | not run by make schematic |
-| model_iip3 (stretch) | ≥ -18 |  |  |  |  |  | dBm | not run by make schematic |
-| gain_l1 | ≥ 18 | 23.19 | 21.97 | 24.91 | 23.38 |  | dB | every block schematic |
-| nf_l1 | ≤ 5 | 4.165 | 6.369 | 3.589 | 2.661 |  | dB | every block schematic |
-| nf_typical_l1 (stretch) | ≤ 3.5 | 4.165 |  |  |  |  | dB | every block schematic |
-| s11_l1 | ≤ -8 | -7.841 | -6.255 | -7.247 | -10.09 |  | dB | every block schematic |
-| stability_l1 | ≥ 1 | 1.037 | 1.048 | 1.047 | 1.029 |  |  | every block schematic |
-| imbalance_l1 | ≤ 1 | 0.1924 | 0.3128 | 0.1166 | 0.428 |  | dB | every block schematic |
-| phase_error_l1 | ≤ 8 | 12.91 | 20.67 | 16.06 | 7.81 |  | deg | every block schematic |
-| imbalance_mismatch_l1 | ≤ 1 |  |  |  |  | 0.3637 | dB | every block schematic |
-| phase_error_mismatch_l1 | ≤ 8 |  |  |  |  | 13.1 | deg | every block schematic |
-| ip1db_l1 | ≥ -28 | -18.92 | -19.49 | -18.78 | -18.73 |  | dBm | every block schematic |
-| detector_l1 | ≤ 3 | 0.05195 | 0.5229 | 0.7313 | 0.08654 |  | dB | every block schematic |
-| test_shift_l1 | ≤ 0.3 | 0.004365 | 0.004847 | 0.005122 | 0.004004 |  | dB | every block schematic |
-| function_l1 | ≥ 18 | 23.18 | 21.95 | 24.89 | 23.37 |  | dB | every block schematic |
-| model_agreement_l1 | ≤ 1 |  |  |  |  |  | dB | not run by make schematic |
-| s11_lower_band (stretch) | ≤ -8 | -12.88 | -12.74 | -15.1 | -11.42 |  | dB | every block schematic |
-| s11_upper_band (stretch) | ≤ -8 | -7.393 | -5.917 | -6.854 | -9.457 |  | dB | every block schematic |
-| logic_bench | ≤ 0 |  |  |  |  |  |  | not run by make schematic |
-| flow_setup_slack | ≥ 0 |  |  |  |  |  | ns | not run by make schematic |
-| flow_hold_slack | ≥ 0 |  |  |  |  |  | ns | not run by make schematic |
-| flow_violations | ≤ 0 |  |  |  |  |  |  | not run by make schematic |
-| function_modes | ≤ 0 | 0 | 0 | 0 | 0 | 0 |  | every block schematic |
-| bias_loop_phase_margin | ≥ 45 | 79.05 | 73.01 | 92.05 | 85.04 |  | deg | every block schematic |
-| psrr | ≤ -13 | -14.67 | -15.15 | -15.14 | -13.78 |  | dB | every block schematic |
-| stack_spread | ≤ 0.045 |  |  |  |  | 0.03167 |  | every block schematic |
-| startup_low_supply | ≤ 10 |  |  |  |  | 2.318 | us | every block schematic |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Netlists |
+|---|---|---|---|---|---|---|---|
+| gain | ≥ 18 | 26.36 | 25.89 | 28.58 | 25.88 | dB | every block schematic |
+| nf | ≤ 5 | 2.642 | 3.961 | 2.058 | 1.813 | dB | every block schematic |
+| nf_typical (stretch) | ≤ 3.5 | 2.642 |  |  |  | dB | every block schematic |
+| s11 | ≤ -8 | -14.59 | -13.58 | -16.57 | -12.86 | dB | every block schematic |
+| stability | ≥ 1 | 1.037 | 1.048 | 1.047 | 1.029 |  | every block schematic |
+| imbalance | ≤ 1 | 0.09327 | 0.2143 | 0.1292 | 0.2508 | dB | every block schematic |
+| phase_error | ≤ 8 | 1.712 | 2.012 | 1.76 | 4.418 | deg | every block schematic |
+| imbalance_mismatch | ≤ 1 | 0.3076 (worst of 20 samples) |  |  |  | dB | every block schematic |
+| phase_error_mismatch | ≤ 8 | 1.83 (worst of 20 samples) |  |  |  | deg | every block schematic |
+| ip1db | ≥ -28 |  |  |  |  | dBm | not run by make schematic |
+| detector | ≤ 3 |  |  |  |  | dB | not run by make schematic |
+| test_shift | ≤ 0.3 | 0.003714 | 0.003975 | 0.004219 | 0.003561 | dB | every block schematic |
+| power | ≤ 8 | 6.999 |  |  |  | mW | every block schematic |
+| function_typical | ≥ 18 |  |  |  |  | dB | not run by make schematic |
+| function | ≥ 18 |  |  |  |  | dB | not run by make schematic |
+| startup | ≤ 10 | 1.872 | 2.078 | 1.989 | 1.923 | us | every block schematic |
+| model_agreement | ≤ 1 |  |  |  |  | dB | not run by make schematic |
+| model_iip3 (stretch) | ≥ -18 |  |  |  |  | dBm | not run by make schematic |
+| gain_l1 | ≥ 18 | 23.05 | 21.77 | 24.77 | 23.28 | dB | every block schematic |
+| nf_l1 | ≤ 5 | 4.282 | 6.53 | 3.686 | 2.748 | dB | every block schematic |
+| nf_typical_l1 (stretch) | ≤ 3.5 | 4.282 |  |  |  | dB | every block schematic |
+| s11_l1 | ≤ -8 | -8.381 | -6.54 | -7.774 | -11.17 | dB | every block schematic |
+| stability_l1 | ≥ 1 | 1.037 | 1.048 | 1.047 | 1.029 |  | every block schematic |
+| imbalance_l1 | ≤ 1 | 0.1796 | 0.3305 | 0.09928 | 0.4202 | dB | every block schematic |
+| phase_error_l1 | ≤ 8 | 12.83 | 20.45 | 15.97 | 7.777 | deg | every block schematic |
+| imbalance_mismatch_l1 | ≤ 1 | 0.3894 (worst of 20 samples) |  |  |  | dB | every block schematic |
+| phase_error_mismatch_l1 | ≤ 8 | 13.15 (worst of 20 samples) |  |  |  | deg | every block schematic |
+| ip1db_l1 | ≥ -28 | -19.12 | -19.31 | -19.33 | -19.19 | dBm | every block schematic |
+| detector_l1 | ≤ 3 | 0.05023 | 0.5699 | 0.7234 | 0.08518 | dB | every block schematic |
+| test_shift_l1 | ≤ 0.3 | 0.004442 | 0.004986 | 0.005238 | 0.004041 | dB | every block schematic |
+| function_l1 | ≥ 18 | 23.03 | 21.75 | 24.76 | 23.26 | dB | every block schematic |
+| model_agreement_l1 | ≤ 1 |  |  |  |  | dB | not run by make schematic |
+| s11_lower_band (stretch) | ≤ -8 | -12.02 | -12.18 | -14.01 | -10.43 | dB | every block schematic |
+| s11_upper_band (stretch) | ≤ -8 | -7.898 | -6.187 | -7.347 | -10.45 | dB | every block schematic |
+| logic_bench | ≤ 0 |  |  |  |  |  | not run by make schematic |
+| flow_setup_slack | ≥ 0 |  |  |  |  | ns | not run by make schematic |
+| flow_hold_slack | ≥ 0 |  |  |  |  | ns | not run by make schematic |
+| flow_violations | ≤ 0 |  |  |  |  |  | not run by make schematic |
+| function_modes | ≤ 0 |  |  |  |  |  | not run by make schematic |
+| bias_loop_phase_margin | ≥ 45 | 79.86 | 73.98 | 92.44 | 85.69 | deg | every block schematic |
+| psrr | ≤ -13 | -14.37 | -15.05 | -14.6 | -13.36 | dB | every block schematic |
+| stack_spread | ≤ 0.045 |  |  | 0.03209 (sigma/mean of 20 samples) |  |  | every block schematic |
+| startup_low_supply | ≤ 10 |  |  | vdd=1.55: 2.367 (worst of 20 samples) |  | us | every block schematic |
+| function_modes_mismatch | ≤ 0 |  |  | 0 (worst of 20 samples) |  |  | every block schematic |
+| restart_peak | ≤ 1.3 | 1 | 1 | 1 | 1 |  | every block schematic |
+| stack_low_ls_resistance | ≥ 2.64 and ≤ 3.96 |  |  |  | ls_rdc=0.1: 3.867 | mA | every block schematic |
+| power_supply_range (stretch) | ≤ 8 | vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 | vdd=1.71: 6.069; vdd=1.8: 6.443; vdd=1.89: 6.82 | vdd=1.71: 5.794; vdd=1.8: 6.171; vdd=1.89: 6.551 | vdd=1.71: 7.332; vdd=1.8: 7.875; vdd=1.89: 8.423 | mW | every block schematic |
+| f0_sp_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_noise_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_p1db_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_detector_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_test_mode_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_function_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_model_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
 <!-- results end -->
 
 ![Gain and S11 over frequency](doc/gain_s11.png)
