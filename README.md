@@ -215,6 +215,7 @@ plan and what covers each.
 |---|---|
 | `make` | synthesises mode_logic, draws lna_core and runs every bench at the typical corner (`build/characterise/`) |
 | `make gds` | writes `build/gds/lna_core.gds` from the gdstk script in `layout/` |
+| `python3 scripts/em_table.py build/gds/lna_core.gds` | every DC-branch strap and cut of the drawn core against the kit's current-density limits derated to 125 C; exits non-zero below 1 |
 | `make logic` | runs mode_logic through the stock OpenROAD flow (`build/flow/`) and writes `build/mode_logic.spice` from the routed netlist |
 | `make check` | the unit tests, the logic testbench, then `signoff run` on `signoff/overt_balun.toml` and on `signoff/lna_core.toml`, each whole |
 | `make schematic` | every bench on the schematics, for the schematic table (`build/schematic/`) |
