@@ -1814,3 +1814,17 @@ Mismatch where balance is worst
    3.65 degrees on the extracted lna_core, against 0.268 dB and 3.37 degrees
    nominal. With ``--schematic`` the same samples read 0.328 dB and 2.47
    degrees, against 0.212 dB and 2.32 degrees nominal.
+
+Crossings on the repaired macro
+   ``make crossings`` ran again on the netlists and layout of commit 408ca7f
+   (outside CI, beside other runs). The stack reads 3.93 mA at xff_hot_low,
+   3.96 mA at xss_cold_low, 4.22 mA at xss_hot_low and 2.93 mA at
+   xff_hot_high. The exact 1:8 mirror and the resized reference leave the
+   worst crossing 0.15 mA lower than the 4.37 mA of the first cut, but
+   xss_hot_low still sits above the function bench's 3.96 mA window, so its
+   startup bench reports the core outside the window (30 us) although the
+   current settles and its restart peak is 1.0001. ip1db (-20.86 dBm) and
+   the detector (0.10 dB) hold at xss_cold_low. The function runs and three
+   of the detector runs had not finished when this note was written. The
+   script copies each row without its band, so its L1 rows measure L2 at
+   the crossings, and its f0 rows report exactly that (1227 MHz).
