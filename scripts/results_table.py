@@ -9,7 +9,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from calibrate_detector import emf_peak, read_figures
+from calibrate_detector import LEVELS_DBM, emf_peak, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -117,7 +117,7 @@ MODEL_FIGURES = {
     "gain": "model_gain_db", "nf": "model_nf_db", "nf_typical": "model_nf_db", "s11": "model_s11_db",
     "imbalance": "model_imbalance_db", "phase_error": "model_phase_error_deg", "ip1db": "model_ip1db_rule_dbm",
 }
-MODEL_FIGURES.update({f"{row}_l1": figure for row, figure in list(MODEL_FIGURES.items())})
+MODEL_FIGURES.update({f"{row}_l1": printed for row, printed in list(MODEL_FIGURES.items())})
 DS_START, DS_END = ".. results start", ".. results end"
 
 
@@ -181,7 +181,7 @@ def test_mode_example(log, run, constant):
     missing = [name for name in needed if name not in printed]
     if missing:
         raise SystemExit(f"{log} printed no {', '.join(missing)}")
-    low, high = (emf_peak(level) for level in (-45.0, -35.0))
+    low, high = (emf_peak(level) for level in LEVELS_DBM)
     difference = printed["reading_low_v"] - printed["reading_high_v"]
     ratio = difference / (constant * (high**2 - low**2))
     # the output peak per EMF peak, times two for gain over half the EMF
