@@ -19,7 +19,7 @@ build/mode_logic.spice: rtl/mode_logic.sv flow/run_flow.sh flow/config.mk flow/m
 	sh flow/run_flow.sh
 	$(PYTHON) scripts/spice_from_yosys.py build/mode_logic.json \
 		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
-		--ports EN,TEST_EN,BIAS_EN,BIAS_EN_B,DET_EN,DET_EN_B,SEL_DET,SEL_DET_B,SEL_MON,SEL_MON_B,VDD,VSS \
+		--ports EN,TEST_EN,BAND,BIAS_EN,BIAS_EN_B,DET_EN,DET_EN_B,SEL_DET,SEL_DET_B,SEL_MON,SEL_MON_B,BANK_IN,BANK_TAIL,VDD,VSS \
 		--output $@
 
 # lna_core's layout, from the gdstk script

@@ -7,9 +7,9 @@
 * The blocks are wired as overt_balun wires them, but gm_bias comes in as
 * gm_bias_break, whose VGS/R loop is opened at Ma's gate. The loop then sees
 * the macro's own beta multiplier, mirror outputs and their loads.
-Xlogic en test_en bias_en bias_en_b det_en det_en_b sel_det sel_det_b sel_mon sel_mon_b vdd 0 mode_logic
+Xlogic en test_en band bias_en bias_en_b det_en det_en_b sel_det sel_det_b sel_mon sel_mon_b bank_in bank_tail vdd 0 mode_logic
 Xbias iref_m1 iref_b2 idet iped ibias_mon bias_en bias_en_b sel_mon_b vdd 0 vgs ma_gate gm_bias_break
-Xcore rf_in rf_outp rf_outn ls x s iref_m1 iref_b2 bias_en_b vdd 0 lna_core
+Xcore rf_in rf_outp rf_outn ls x s iref_m1 iref_b2 bias_en_b bank_in bank_tail vdd 0 lna_core
 Xls ls 0 inductor l=1.4n q=8
 Xl1 x s inductor l=24n q=4
 Xdet rf_outp rf_outn det_out idet iped det_en det_en_b vdd 0 rf_detector
@@ -22,6 +22,7 @@ Vsupply vdd_src 0 {vdd}
 Vemf emf 0 0
 Ven en 0 {vdd}
 Vtest test_en 0 0
+Vband band 0 {band > 0.5 ? vdd : 0}
 
 * loop break, Middlebrook's double injection
 * Both sources are zero at DC, so the operating point is the closed loop's.

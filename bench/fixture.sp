@@ -10,8 +10,7 @@ Xen_1 en_drive 0 0 vdd_drive vdd_drive en_mid sky130_fd_sc_hd__inv_2
 Xen_2 en_mid 0 0 vdd_drive vdd_drive en sky130_fd_sc_hd__inv_2
 Xtest_1 test_drive 0 0 vdd_drive vdd_drive test_mid sky130_fd_sc_hd__inv_2
 Xtest_2 test_mid 0 0 vdd_drive vdd_drive test_en sky130_fd_sc_hd__inv_2
-* BAND waits for its pin, so its driver ends on an open net
 Xband_1 band_drive 0 0 vdd_drive vdd_drive band_mid sky130_fd_sc_hd__inv_2
-Xband_2 band_mid 0 0 vdd_drive vdd_drive band_open sky130_fd_sc_hd__inv_2
+Xband_2 band_mid 0 0 vdd_drive vdd_drive band sky130_fd_sc_hd__inv_2
 
-Xdut rf_in rf_outp rf_outn atest en test_en vdd 0 overt_balun
+Xdut rf_in rf_outp rf_outn atest en test_en band vdd 0 overt_balun

@@ -1,6 +1,6 @@
 * lna_core: current-reuse CS-CG cascode and active balun
 
-.subckt lna_core RF_IN RF_OUTP RF_OUTN LS X S IREF_M1 IREF_B2 BIAS_EN_B VDD VSS
+.subckt lna_core RF_IN RF_OUTP RF_OUTN LS X S IREF_M1 IREF_B2 BIAS_EN_B BANK_IN BANK_TAIL VDD VSS
 
 * input DC block
 * 8 pF, 16 ohm at f0, kept inside the match
@@ -11,7 +11,13 @@ XCB g1 RF_IN sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * gm/ID 15 at 3.5 mA, gm 50 mS, Cgs about 0.38 pF
 XM1 d1 g1 LS VSS sky130_fd_pr__nfet_01v8 W=576 L=0.15 nf=96 ad=95.04 as=95.04 pd=607.68 ps=607.68
 * Ct = gm1*Ls/50 ohm = 1.4 pF for Ls 1.4 nH, so C1 adds about 0.9 pF
-XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
+* input bank, closed for L2
+XCBI g1 bi sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=18 ad=14.85 as=14.85 pd=95.94 ps=95.94
+XRBIG BANK_IN gbi VSS sky130_fd_pr__res_high_po w=0.35 l=30
+XRBIH bi LS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * cascode, gm/ID 12 and half of M1's width keeps the pole at d1 above 15 GHz
 XM2 X vb2 d1 VSS sky130_fd_pr__nfet_01v8 W=288 L=0.15 nf=48 ad=47.52 as=47.52 pd=303.84 ps=303.84
 
@@ -23,6 +29,12 @@ XCX rx VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * C_L1 resonates L1 at f0 so the tail admittance is nearly real
 * 17.3 um centres the phase error between the high and low capacitor corners of the extracted core
 XCL1 X S sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+
+* tail bank, closed for L2
+XMBT X gbt bt VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=18 ad=14.85 as=14.85 pd=95.94 ps=95.94
+XCBT bt S sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+XRBTG BANK_TAIL gbt VSS sky130_fd_pr__res_high_po w=0.35 l=30
+XRBTH bt X VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * balun pair, lvt, gm/ID 8.5 at 1.65 mA each, gm 14 mS
 * wider pairs lose their own 1 dB point at X before M2 does at ss and -40 C

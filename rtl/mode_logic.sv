@@ -1,12 +1,14 @@
 // mode_logic decodes the EN and TEST_EN pins into one enable per function.
 // Bias and core run when either pin is high, the detector and its ATEST gate
 // when both are high, and the IBIAS_MON gate when TEST_EN is high without EN.
-// Every output, true and complement, has a gate of its own, so each bias
-// switch and each side of a transmission gate sees its own driver.
+// BAND low closes both capacitor banks for L2 in every mode, and BAND high
+// opens them for L1. Every output, true and complement, has a gate of its own,
+// so each switch and each side of a transmission gate sees its own driver.
 
 module mode_logic (
   input  logic EN,
   input  logic TEST_EN,
+  input  logic BAND,
   output logic BIAS_EN,
   output logic BIAS_EN_B,
   output logic DET_EN,
@@ -14,7 +16,9 @@ module mode_logic (
   output logic SEL_DET,
   output logic SEL_DET_B,
   output logic SEL_MON,
-  output logic SEL_MON_B
+  output logic SEL_MON_B,
+  output logic BANK_IN,
+  output logic BANK_TAIL
 );
 
   // Truth tables are indexed by {EN, TEST_EN}: 0 off, 1 bias monitor,
@@ -39,6 +43,10 @@ module mode_logic (
   mode_gate #(.TABLE(MONITOR))    sel_mon_gate   (.en(EN), .test_en(TEST_EN), .out(SEL_MON));
   mode_gate #(.TABLE(~MONITOR))   sel_mon_b_gate (.en(EN), .test_en(TEST_EN), .out(SEL_MON_B));
 
+  // capacitor banks, one switch gate each
+  band_gate bank_in_gate   (.band(BAND), .out(BANK_IN));
+  band_gate bank_tail_gate (.band(BAND), .out(BANK_TAIL));
+
 endmodule
 
 // One output gate. The hierarchy is kept through mapping so that outputs of
@@ -53,5 +61,16 @@ module mode_gate #(
 );
 
   assign out = TABLE[{en, test_en}];
+
+endmodule
+
+// One bank's switch drive, high for L2.
+(* keep_hierarchy *)
+module band_gate (
+  input  logic band,
+  output logic out
+);
+
+  assign out = ~band;
 
 endmodule
