@@ -34,6 +34,10 @@ Pins
    * - TEST_EN
      - input
      - 1.8 V CMOS test select, held low in the application
+   * - BAND
+     - input
+     - 1.8 V CMOS band select, low for GPS L2 (1.227 GHz), high for GPS L1
+       (1.57542 GHz)
    * - ATEST
      - analog output
      - DET_OUT or IBIAS_MON, else high impedance
@@ -82,10 +86,41 @@ Modes
      - IBIAS_MON
 
 EN alone switches the amplifier in the application. The enables are decoded
-by mode_logic, ten sky130_fd_sc_hd cells placed and routed by the kit's
+by mode_logic, twelve sky130_fd_sc_hd cells placed and routed by the kit's
 OpenROAD flow. The routed netlist is what every whole-circuit bench
 simulates. The branch current settles within 2% in at most 2.10 us after
 the supply ramp or EN (ss_hot, the startup row below).
+
+Bands
+-----
+
+One board serves both GPS bands with the same Lg. BAND low closes two
+switched-capacitor banks inside lna_core and tunes the input match and the
+balun's tail to L2. BAND high opens them for L1. The input bank (a MIM in
+series with an nfet_01v8 switch whose source sits on LS) adds to C1 between
+M1's gate and LS, and the tail bank (an nfet_01v8_lvt switch on the X side
+in series with a MIM) adds to C_L1 between X and S. Each switch gate is
+driven by its own mode_logic output through a res_high_po, in every mode,
+so BAND can be set before EN and may change while the amplifier runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - BAND
+     - Band
+     - f0
+     - S11 band
+     - Banks
+   * - 0
+     - GPS L2
+     - 1.227 GHz
+     - 1.217 to 1.237 GHz
+     - closed
+   * - 1
+     - GPS L1
+     - 1.57542 GHz
+     - 1.5652 to 1.5856 GHz
+     - open
 
 Operating conditions
 --------------------

@@ -86,7 +86,7 @@ def crossing_rows(limits, project, benches):
         for row in entries:
             bench = row.get("figure", "").rpartition(".")[0]
             if bench in benches and not (row.get("corners") or row.get("samples") or row.get("stretch")):
-                rows.append({key: row[key] for key in ("name", "figure", "min", "max", "unit", "about") if key in row})
+                rows.append({key: row[key] for key in ("name", "figure", "at", "min", "max", "unit", "about") if key in row})
                 if source == "project":
                     own.add(row["name"])
     return rows, own

@@ -28,7 +28,11 @@ COLOURS = dict(zip(CORNERS, ["C0", "C1", "C2", "C3"]))
 SIZE = (6, 4)
 DPI = 100
 F0_GHZ = 1.227
+F0_L1_GHZ = 1.57542
 BAND_GHZ = (1.0, 1.45)
+# band states: label, run folder of a corner, line style
+BAND_STATES = (("BAND low (L2)", lambda corner: corner, "-"),
+               ("BAND high (L1)", lambda corner: f"{corner}_band_1", "--"))
 # characters of 7-point text across a 6 inch figure
 FOOTER_CHARACTERS = 105
 
@@ -161,23 +165,27 @@ def model_legend(axis):
 def gain_and_match(paths, labels):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     grid = np.linspace(0.5, 2.5, 801)
-    for corner in CORNERS:
-        frequency, gain, impedance, _, _ = forward_sweep(paths.runs, corner)
-        reflection = (impedance - 50) / (impedance + 50)
-        inside = (frequency >= 0.5) & (frequency <= 2.5)
-        for axis, values in ((top, gain), (bottom, reflection)):
-            axis.plot(grid, 20 * np.log10(np.abs(between_points(frequency, values, grid))), color=COLOURS[corner], label=corner)
-            axis.plot(frequency[inside], 20 * np.log10(np.abs(values[inside])), linestyle="", marker=".", markersize=3, color=COLOURS[corner])
+    for state, folder_of, style in BAND_STATES:
+        for corner in CORNERS:
+            frequency, gain, impedance, _, _ = forward_sweep(paths.runs, folder_of(corner))
+            reflection = (impedance - 50) / (impedance + 50)
+            inside = (frequency >= 0.5) & (frequency <= 2.5)
+            for axis, values in ((top, gain), (bottom, reflection)):
+                axis.plot(grid, 20 * np.log10(np.abs(between_points(frequency, values, grid))), color=COLOURS[corner], linestyle=style)
+                axis.plot(frequency[inside], 20 * np.log10(np.abs(values[inside])), linestyle="", marker=".", markersize=3, color=COLOURS[corner])
     top.set_ylabel("differential gain (dB)")
     bottom.set_ylabel("S11 (dB)")
     bottom.set_xlabel("frequency (GHz)")
     bottom.set_xlim(0.5, 2.5)
     top.set_ylim(0, 35)
     for axis in (top, bottom):
-        axis.axvline(F0_GHZ, color="grey", linewidth=0.5)
+        for f0 in (F0_GHZ, F0_L1_GHZ):
+            axis.axvline(f0, color="grey", linewidth=0.5)
         axis.grid(True, linewidth=0.3)
-    top.legend(fontsize=7)
-    top.set_title("Gain and match", fontsize=9)
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
+    handles += [Line2D([], [], color="black", linestyle=style, label=state) for state, _, style in BAND_STATES]
+    top.legend(handles=handles, fontsize=7, ncol=2)
+    top.set_title("Gain and match in both band states", fontsize=9)
     footer(figure, f"transistors: {labels.signoff}")
     return figure
 

@@ -31,7 +31,7 @@ tests, the logic testbench and the sign-off.
  gm_bias --> lna_core bias, detector bias, IBIAS_MON
  rf_detector (RF_OUTP, RF_OUTN) --> DET_OUT --+
  IBIAS_MON ------------------------------------+--> test_mux --> ATEST
- EN, TEST_EN --> mode_logic --> one enable per function
+ EN, TEST_EN, BAND --> mode_logic --> one enable per function, one drive per bank
 ```
 
 lna_core, the amplifier from C_B to C_out with its mirror, replica and
@@ -250,6 +250,7 @@ kit is sky130A under `$PDK_ROOT`.
 | RF_OUTP, RF_OUTN | output | AC-coupled balanced outputs, each into one gate of the mixer's nfet_01v8 pair (W 24 um, L 0.15 um, biased at 0.9 V) |
 | EN | input | 1.8 V CMOS enable |
 | TEST_EN | input | 1.8 V CMOS test select, held low in the application |
+| BAND | input | 1.8 V CMOS band select, low for GPS L2 (1.227 GHz), high for GPS L1 (1.57542 GHz); it may change while the amplifier runs |
 | ATEST | analog output | DET_OUT or IBIAS_MON, else high impedance |
 | VDD | supply | 1.71 to 1.89 V |
 | VSS | ground | |
