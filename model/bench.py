@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import decks, extract, netlist
-from .equations import WIRE_COUPLINGS, WIRE_NETS, summary
+from .equations import BANK_NETS, WIRE_COUPLINGS, WIRE_NETS, summary
 from .errors import ModelError
 from .parameters import Parameters
 
@@ -64,8 +64,8 @@ def wires(cells):
     schematic = netlist.subckt(netlist.logical_lines(netlist.CORE.read_text()), "lna_core", netlist.CORE)
     given = netlist.subckt(netlist.logical_lines(cells.read_text()), "lna_core", cells)
     if [line.lower() for line in given] == [line.lower() for line in schematic]:
-        return {name: 0.0 for name in netlist.wire_names(WIRE_NETS, WIRE_COUPLINGS)}, "schematic"
-    return netlist.wire_capacitances(cells, WIRE_NETS, WIRE_COUPLINGS), "extracted"
+        return {name: 0.0 for name in netlist.wire_names(WIRE_NETS + BANK_NETS, WIRE_COUPLINGS)}, "schematic"
+    return netlist.wire_capacitances(cells, WIRE_NETS + BANK_NETS, WIRE_COUPLINGS, optional=BANK_NETS), "extracted"
 
 
 def block_parameters(folder, header, cells, kit, band, f0):
@@ -80,12 +80,13 @@ def block_parameters(folder, header, cells, kit, band, f0):
     sheet = decks.sheet_resistances(output, probes, log)
     devices = extract.device_parameters(printed, sheet, probes)
 
-    # each device's drain noise, alone at its bias in the macro
-    biases = extract.device_biases(printed, devices, probes)
+    # each amplifying device's drain noise, alone at its bias in the macro
+    amplifiers = [suffix for suffix in probes if suffix not in decks.SWITCHES]
+    biases = extract.device_biases(printed, devices, amplifiers)
     noise_output = decks.run_ngspice(folder, "model_drain_noise.sp", decks.device_noise_deck(header, biases, f0))
-    alone = decks.printed_values(noise_output, [f"alone{suffix.lower()}_id" for suffix in probes],
+    alone = decks.printed_values(noise_output, [f"alone{suffix.lower()}_id" for suffix in amplifiers],
                                  folder / "model_drain_noise.log")
-    densities = extract.drain_noise(folder, alone, devices, probes)
+    densities = extract.drain_noise(folder, alone, devices, amplifiers)
 
     inductors = netlist.inductors()
     record = extract.noise_record(folder, inductors["Rs"])
@@ -104,11 +105,15 @@ def block_parameters(folder, header, cells, kit, band, f0):
 
 
 def transistor_figures(folder, header, cells, kit, band, f0):
-    """Gain, balance and S11 of the macro on the run's netlist, as the sp bench takes them."""
+    """Gain, balance and S11 of the macro on the run's netlist, as the sp bench takes them,
+    and the band state that its switch gates saw."""
     output = decks.run_ngspice(folder, "model_gain.sp", decks.gain_deck(header, cells, kit, band))
     log = folder / "model_gain.log"
     check_f0(output, f0, log)
-    return decks.printed_values(output, ["gain_db", "imbalance_db", "phase_error_deg", "s11_db"], log)
+    figures = decks.printed_values(output, ["gain_db", "imbalance_db", "phase_error_deg", "s11_db"], log)
+    gates = decks.printed_values(output, decks.bank_gate_names(), log).values()
+    figures["bank_gate_min"], figures["bank_gate_max"] = min(gates), max(gates)
+    return figures
 
 
 def compared(model, transistor, p):
@@ -131,6 +136,9 @@ def compared(model, transistor, p):
         "model_nf2_db": 10 * math.log10(model.noise.F2),
         "model_ga1_db": 10 * math.log10(model.noise.G_A1),
         "model_fit_headroom_db": min(p["headroom_1_db"], p["headroom_2_db"]),
+        "bank_gate_min": transistor["bank_gate_min"],
+        "bank_gate_max": transistor["bank_gate_max"],
+        "model_ct_pf": model.center.one.input.Ct * 1e12,
     }
     return Parameters(figures, source="model figures")
 

@@ -19,15 +19,25 @@ DEVICES = (
     ("2", netlist.CORE, "lna_core", "XM2", "xdut.xcore.xm2"),
     ("3", netlist.CORE, "lna_core", "XM3", "xdut.xcore.xm3"),
     ("4", netlist.CORE, "lna_core", "XM4", "xdut.xcore.xm4"),
+    ("BI", netlist.CORE, "lna_core", "XMBI", "xdut.xcore.xmbi"),
+    ("BT", netlist.CORE, "lna_core", "XMBT", "xdut.xcore.xmbt"),
     ("_mixp", netlist.SURROUNDINGS, None, "XMIXER_P", "xmixer_p"),
     ("_mixn", netlist.SURROUNDINGS, None, "XMIXER_N", "xmixer_n"),
 )
 
+# bank switches, at VDS = 0 and read as their channel and capacitances, with no drain noise run
+SWITCHES = ("BI", "BT")
 
-def device_lines():
+# the switch gates that each run prints, as a fraction of the macro's supply
+BANK_GATES = ("xdut.xcore.gbi", "xdut.xcore.gbt")
+
+
+def device_lines(switches=True):
     """Each device's netlist line, as the schematic gives it."""
     lines_of = {}
     for suffix, path, cell, instance, _ in DEVICES:
+        if not switches and suffix in SWITCHES:
+            continue
         lines = netlist.logical_lines(path.read_text())
         if cell:
             lines = netlist.subckt(lines, cell, path)
@@ -55,8 +65,9 @@ def device_noise_deck(header, biases, f0):
     H_n copies the drain current onto a node at 1 V/A, so the noise run at that node
     reads the short-circuit drain noise in A/sqrt(Hz).
     """
+    amplifiers = device_lines(switches=False)
     lines = ["* drain noise of each model device alone at its operating point", f".include {header}", ""]
-    for suffix, line in device_lines().items():
+    for suffix, line in amplifiers.items():
         words = line.split()
         model = device_model(line)
         sizes = " ".join(word for word in words[1:] if "=" in word)
@@ -71,11 +82,11 @@ def device_noise_deck(header, biases, f0):
             "",
         ]
     lines += [".control", "set num_threads=1", "op"]
-    for suffix, line in device_lines().items():
+    for suffix, line in amplifiers.items():
         name = suffix.lower()
         lines.append(f"let alone{name}_id = @m.xn_{name}.m{device_model(line)}[id]".lower())
         lines.append(f"print alone{name}_id")
-    for suffix in device_lines():
+    for suffix in amplifiers:
         name = suffix.lower()
         lines += [f"noise v(hn_{name}) vg_{name} lin 1 {f0:.8g} {f0:.8g}", f"write drain_noise_{name}.raw"]
     lines += [".endc", "", ".end"]
@@ -189,6 +200,17 @@ def parameter_deck(header, kit_cells, band):
     return "\n".join(lines) + "\n", passives, probes
 
 
+def bank_gate_names():
+    return [f"bank_gate_{path.rsplit('.', 1)[1]}" for path in BANK_GATES]
+
+
+def bank_gate_lines():
+    """Each bank switch's gate over the macro's VDD pin, from the operating point."""
+    names = bank_gate_names()
+    lines = [f"let {name} = v({path})/v(vdd)" for name, path in zip(names, BANK_GATES)]
+    return lines + [f"print {' '.join(names)}"]
+
+
 def gain_deck(header, cells, kit_cells, band):
     """The whole macro with the extracted lna_core, driven as in the sp bench."""
     lines = [
@@ -211,6 +233,7 @@ def gain_deck(header, cells, kit_cells, band):
         "set num_threads=1",
         *F0_LINES,
         "op",
+        *bank_gate_lines(),
         "ac lin 1 $&f0 $&f0",
         "let gain_db = db(v(rf_outp) - v(rf_outn))",
         "let imbalance_db = abs(db(v(rf_outp)/v(rf_outn)))",

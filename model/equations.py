@@ -21,7 +21,10 @@ WIRE_NETS = ("RF_IN", "g1", "LS", "d1", "vb2", "X", "rx", "S", "g3", "g4", "outp
              "RF_OUTP", "RF_OUTN")
 WIRE_COUPLINGS = (("RF_IN", "g1"), ("g1", "LS"), ("g1", "d1"), ("LS", "d1"), ("d1", "X"),
                   ("d1", "vb2"), ("vb2", "X"), ("X", "S"), ("X", "g4"),
-                  ("outp", "RF_OUTP"), ("outn", "RF_OUTN"))
+                  ("outp", "RF_OUTP"), ("outn", "RF_OUTN"),
+                  ("g1", "bi"), ("bi", "LS"), ("X", "bt"), ("bt", "S"))
+# the banks' inner nets, read where the extraction names them
+BANK_NETS = ("bi", "bt")
 
 
 def omega(f):
@@ -58,6 +61,98 @@ def transconductance(p, m):
     return p[f"gm{m}"] + p[f"gmb{m}"] + p[f"gds{m}"]
 
 
+# band banks
+
+@dataclass
+class Delta:
+    """A two-terminal network with ground: the admittance across it and from each end to ground."""
+    across: complex
+    first: complex
+    second: complex
+
+
+def star_to_delta(Y_first, Y_second, Y_ground):
+    """The delta of a star whose centre has Y_first, Y_second and Y_ground on its three arms."""
+    total = Y_first + Y_second + Y_ground
+    if total == 0:
+        return Delta(0j, 0j, 0j)
+    return Delta(across=Y_first * Y_second / total, first=Y_first * Y_ground / total,
+                 second=Y_second * Y_ground / total)
+
+
+def channel_conductance(p, m):
+    """The switch's channel at VDS = 0, gds in series with its diffusion resistors."""
+    if p[f"gds{m}"] <= 0:
+        return 0.0
+    return 1 / (1 / p[f"gds{m}"] + p[f"Rdrain{m}"] + p[f"Rsource{m}"])
+
+
+def switch(p, w, m, gate_resistor):
+    """A bank switch from drain to source at its operating point, on or off as its gate sits.
+
+    gm and gmb are zero at VDS = 0, so the channel is gds alone. The gate resistor is far
+    above the gate's own reactance, so Cgd and Cgs join drain and source through the gate,
+    and Cgb with the resistor takes the rest of that path to ground.
+    """
+    Cgs, Cgd, Cgb = gate_capacitances(p, m)
+    _, Csb = source_capacitances(p, m)
+    Cdb = p[f"Cjd{m}"] - p[f"Cq_db{m}"]
+    Y_gate = 1 / resistance(p, gate_resistor) + 1j * w * (Cgb + p[f"Cend_{gate_resistor}"])
+    gate = star_to_delta(1j * w * Cgd, 1j * w * Cgs, Y_gate)
+    return Delta(across=channel_conductance(p, m) + gate.across,
+                 first=gate.first + 1j * w * Cdb,
+                 second=gate.second + 1j * w * Csb)
+
+
+@dataclass
+class Bank:
+    """A bank as its delta, and where a current across its switch lands at the bank's two ends."""
+    network: Delta
+    switch_first: complex
+    switch_second: complex
+
+
+def input_bank(p, w):
+    """The input bank from g1 to LS: C_BI to bi, then the switch with R_BIH beside it.
+
+    bi holds the switch's drain capacitance, R_BIH's end and the wiring to ground. Taking
+    bi out leaves an admittance across g1 and LS beside C1 and one from each to ground. A
+    current from LS into bi across the switch reaches g1 as Y_cap/total of itself and
+    leaves LS less Y_switch/total.
+    """
+    device = switch(p, w, "BI", "R_BIG")
+    Y_cap = 1j * w * (p["C_BI"] + p["Cw:g1:bi"])
+    Y_switch = device.across + 1 / resistance(p, "R_BIH") + 1j * w * p["Cw:bi:LS"]
+    Y_bi = device.first + 1j * w * (p["Cw:bi"] + p["Cend_R_BIH"])
+    star = star_to_delta(Y_cap, Y_switch, Y_bi)
+    total = Y_cap + Y_switch + Y_bi
+    network = Delta(across=star.across, first=star.first,
+                    second=star.second + device.second + 1j * w * p["Cend_R_BIH"])
+    if total == 0:
+        return Bank(network, 0j, 0j)
+    return Bank(network, switch_first=Y_cap / total, switch_second=Y_switch / total - 1)
+
+
+def tail_bank(p, w):
+    """The tail bank from X to S: the lvt switch with R_BTH beside it to bt, then C_BT to S.
+
+    bt holds the switch's source capacitance, R_BTH's end and the wiring to ground, and
+    taking it out leaves part of that on S beside C_S. A current from X into bt across the
+    switch reaches S as Y_cap/total of itself and leaves X less Y_switch/total.
+    """
+    device = switch(p, w, "BT", "R_BTG")
+    Y_switch = device.across + 1 / resistance(p, "R_BTH") + 1j * w * p["Cw:X:bt"]
+    Y_cap = 1j * w * (p["C_BT"] + p["Cw:bt:S"])
+    Y_bt = device.second + 1j * w * (p["Cw:bt"] + p["Cend_R_BTH"])
+    star = star_to_delta(Y_switch, Y_cap, Y_bt)
+    total = Y_switch + Y_cap + Y_bt
+    network = Delta(across=star.across, first=star.first + device.first + 1j * w * p["Cend_R_BTH"],
+                    second=star.second)
+    if total == 0:
+        return Bank(network, 0j, 0j)
+    return Bank(network, switch_first=Y_switch / total - 1, switch_second=Y_cap / total)
+
+
 # stage one: input match
 
 @dataclass
@@ -66,6 +161,7 @@ class InputNetwork:
     S11: complex
     G1: complex
     Ct: float
+    Y_t: complex
     Rin: float
 
 
@@ -92,6 +188,8 @@ def mirror_source(p, w):
 class GateLoop:
     """M1's gate loop with the network in front of it, as the pieces of the solution below."""
     Ct: float
+    Y_t: complex
+    bank: Bank
     gm1: complex
     g_s1: complex
     swing: complex
@@ -109,17 +207,19 @@ class GateLoop:
 
 
 def gate_loop(p, w, Z_d1):
-    """Through Ct the gate carries i_g; M1 adds gm1 i_g/(jw Ct) at its source, so
+    """Through Y_t the gate carries i_g; M1 adds gm1 i_g/Y_t at its source, so
 
-        Z_core = 1/(jw Ct) + Z_S (1 + gm1/(jw Ct)),   Rin = Re Z_core = gm1 Ls/Ct when Z_S = jw Ls.
+        Z_core = 1/Y_t + Z_S (1 + gm1/Y_t),   Rin = Re Z_core = gm1 Ls/Ct when Y_t = jw Ct and Z_S = jw Ls.
 
-    d1 swings with the gate, so M1's y_ds works into Z_d1: gm1 and the source's
-    conductance gmb1 + y_ds1 are both divided by 1 + y_ds1 Z_d1. M1D loads LS beside M1.
+    Y_t is Cgs1, C1 and the input bank from gate to source, so a closed switch's Ron
+    adds its loss to Rin. d1 swings with the gate, so M1's y_ds works into Z_d1: gm1 and
+    the source's conductance gmb1 + y_ds1 are both divided by 1 + y_ds1 Z_d1. M1D loads
+    LS beside M1, and the bank puts its share of bi's capacitance on g1 and LS.
     """
     Cgs1, Cgd1, Cgb1 = gate_capacitances(p, "1")
     _, Csb1 = source_capacitances(p, "1")
-    Ct = Cgs1 + p["C1"] + p["Cw:g1:LS"]
-    jwCt = 1j * w * Ct
+    bank = input_bank(p, w)
+    Y_t = 1j * w * (Cgs1 + p["C1"] + p["Cw:g1:LS"]) + bank.network.across
 
     # M1 against its drain load
     y_ds1 = drain_source(p, w, "1", "LS:d1")
@@ -130,20 +230,21 @@ def gate_loop(p, w, Z_d1):
     # source node: Ls with its loss, the source's capacitance, the channel and M1D
     Z_Ls = p["R_Ls"] + 1j * w * p["Ls"]
     Y_1D, _ = mirror_source(p, w)
-    Z_S = 1 / (1 / Z_Ls + 1j * w * (Csb1 + p["Cw:LS"]) + g_s1 + Y_1D)
-    Z_core = 1 / jwCt + Z_S * (1 + gm1 / jwCt)
+    Z_S = 1 / (1 / Z_Ls + 1j * w * (Csb1 + p["Cw:LS"]) + g_s1 + Y_1D + bank.network.second)
+    Z_core = 1 / Y_t + Z_S * (1 + gm1 / Y_t)
 
     # drain current per volt on the gate
-    a = (gm1 + g_s1) / (jwCt * Z_core) - g_s1
+    a = (gm1 + g_s1) / (Y_t * Z_core) - g_s1
 
     # C_B and its wiring, the pad's capacitance, and Lg with its loss, seen from the gate
     Z_B = 1 / (1j * w * (p["C_B"] + p["Cw:RF_IN:g1"]))
     Y_pad = 1j * w * p["Cw:RF_IN"]
     Z_Lg = p["R_Lg"] + 1j * w * p["Lg"]
     return GateLoop(
-        Ct=Ct, gm1=gm1, g_s1=g_s1, swing=swing, Z_Ls=Z_Ls, Z_S=Z_S, Z_core=Z_core, a=a,
+        Ct=Y_t.imag / w, Y_t=Y_t, bank=bank, gm1=gm1, g_s1=g_s1, swing=swing, Z_Ls=Z_Ls, Z_S=Z_S,
+        Z_core=Z_core, a=a,
         Y_cgd=1j * w * (Cgd1 + p["Cw:g1:d1"]),
-        Y_gate=1j * w * (Cgb1 + p["Cw:g1"]) + 1 / resistance(p, "R_B1"),
+        Y_gate=1j * w * (Cgb1 + p["Cw:g1"]) + 1 / resistance(p, "R_B1") + bank.network.first,
         Y_pad=Y_pad, Z_B=Z_B, Z_Lg=Z_Lg,
         Z_up=Z_B + 1 / (Y_pad + 1 / (p["Rs"] + Z_Lg)),
         Z_d1=Z_d1,
@@ -158,10 +259,9 @@ def drain_current(p, w, loop, source=0.0, gate=0.0, ls=0.0, channel=0.0):
     M1's own channel current also enters LS, and it is divided by the swing as gm1 is.
     Cgd1 carries the gate against d1 = -i_d Z_d1 (Miller for the signal).
     """
-    jwCt = 1j * w * loop.Ct
     channel = channel / loop.swing
     i_x = ls + channel
-    b = -(loop.gm1 + loop.g_s1) * loop.Z_S * i_x / (jwCt * loop.Z_core) + channel
+    b = -(loop.gm1 + loop.g_s1) * loop.Z_S * i_x / (loop.Y_t * loop.Z_core) + channel
     v_th = source / (1 + loop.Y_pad * (p["Rs"] + loop.Z_Lg))
     v_g = ((v_th / loop.Z_up + gate + loop.Z_S * i_x / loop.Z_core - loop.Y_cgd * loop.Z_d1 * b)
            / (1 / loop.Z_up + loop.Y_gate + loop.Y_cgd * (1 + loop.a * loop.Z_d1) + 1 / loop.Z_core))
@@ -173,16 +273,16 @@ def input_network(p, w, Z_d1):
 
     The series network Rs, Lg, C_B, Z_core gives i_g = EMF/(Rs + Zin) and
 
-        G1 = 2 gm1 / (jw Ct (Rs + Zin)),   |G1| = 2 Rin/|Rs + Zin| / (w Ls),
+        G1 = 2 gm1 / (Y_t (Rs + Zin)),   |G1| = 2 Rin/|Rs + Zin| / (w Ls),
 
-    with Ct alone on the gate.
+    the second with Ct alone on the gate and a lossless bank.
     """
     loop = gate_loop(p, w, Z_d1)
     Y_g = loop.Y_gate + loop.Y_cgd * (1 + loop.a * Z_d1) + 1 / loop.Z_core
     Zin = loop.Z_Lg + 1 / (loop.Y_pad + 1 / (loop.Z_B + 1 / Y_g))
     S11 = (Zin - p["Rs"]) / (Zin + p["Rs"])
     G1 = drain_current(p, w, loop, source=2.0)
-    return InputNetwork(Zin=Zin, S11=S11, G1=G1, Ct=loop.Ct, Rin=Zin.real)
+    return InputNetwork(Zin=Zin, S11=S11, G1=G1, Ct=loop.Ct, Y_t=loop.Y_t, Rin=Zin.real)
 
 
 def g1_shortcut(Zin, Rs, w, Ls):
@@ -296,12 +396,13 @@ def output(p, w, side):
 
 
 def tail(p, w):
-    """Y_tail between X and S: L1 with its loss, C_L1, the wiring and Csg4.
+    """Y_tail between X and S: L1 with its loss, C_L1, the wiring, Csg4 and the tail bank.
 
     C4 ties M4's gate to X, so its gate-source capacitance sits across the tail.
     """
     Csg4, _ = source_capacitances(p, "4")
-    return 1 / (p["R_L1"] + 1j * w * p["L1"]) + 1j * w * (p["C_L1"] + p["Cw:X:S"] + Csg4)
+    return (1 / (p["R_L1"] + 1j * w * p["L1"]) + 1j * w * (p["C_L1"] + p["Cw:X:S"] + Csg4)
+            + tail_bank(p, w).network.across)
 
 
 def source_capacitance(p):
@@ -309,6 +410,11 @@ def source_capacitance(p):
     Csg3, Csb3 = source_capacitances(p, "3")
     _, Csb4 = source_capacitances(p, "4")
     return Csb3 + Csb4 + Csg3 + p["Cw:S"]
+
+
+def source_admittance(p, w):
+    """Y_S from S to ground: jw C_S and the tail bank's share of bt."""
+    return 1j * w * source_capacitance(p) + tail_bank(p, w).network.second
 
 
 def gate_divider(p, w, v_N=0.0, v_S=0.0):
@@ -329,14 +435,14 @@ def balance_ratio(Y_tail, gm, C_S, w):
     return -(Y_tail + gm) / (gm + 1j * w * C_S)
 
 
-def current_ratio(Y_tail, G3, G4, B4, C_S, w):
+def current_ratio(Y_tail, G3, G4, B4, Y_S):
     """i3/i4 with i3 = -G3 v_S and i4 = B4 v_X - G4 v_S.
 
-    KCL at S, Y_tail (v_X - v_S) + i3 + i4 = jw C_S v_S, gives
-    i3/i4 = -G3 (Y_tail + B4) / (Y_tail (B4 - G4) + B4 (G3 + jw C_S)),
-    which is balance_ratio where G3 = G4 = B4 = gm.
+    KCL at S, Y_tail (v_X - v_S) + i3 + i4 = Y_S v_S, gives
+    i3/i4 = -G3 (Y_tail + B4) / (Y_tail (B4 - G4) + B4 (G3 + Y_S)),
+    which is balance_ratio where G3 = G4 = B4 = gm and Y_S = jw C_S.
     """
-    return -G3 * (Y_tail + B4) / (Y_tail * (B4 - G4) + B4 * (G3 + 1j * w * C_S))
+    return -G3 * (Y_tail + B4) / (Y_tail * (B4 - G4) + B4 * (G3 + Y_S))
 
 
 @dataclass
@@ -347,6 +453,7 @@ class StageTwo:
     i3: complex
     i4: complex
     Y_tail: complex
+    Y_S: complex
     C_S: float
     ratio: complex
 
@@ -365,12 +472,12 @@ def pair_conductances(p, m, Z_out):
 def pair(p, w, k, outp, outn):
     """v_S and the drain currents per volt at X, for a gate share k on M4."""
     Y_tail = tail(p, w)
-    C_S = source_capacitance(p)
+    Y_S = source_admittance(p, w)
     G3, _ = pair_conductances(p, "3", outp.Z)
     G4, gm4 = pair_conductances(p, "4", outn.Z)
     B4 = k * gm4
-    v_S = (Y_tail + B4) / (Y_tail + G3 + G4 + 1j * w * C_S)
-    return v_S, -G3 * v_S, B4 - G4 * v_S, current_ratio(Y_tail, G3, G4, B4, C_S, w)
+    v_S = (Y_tail + B4) / (Y_tail + G3 + G4 + Y_S)
+    return v_S, -G3 * v_S, B4 - G4 * v_S, current_ratio(Y_tail, G3, G4, B4, Y_S)
 
 
 def stage_two(p, w):
@@ -388,9 +495,11 @@ def stage_two(p, w):
     Cdg4 = p["Cgdo4"] - p["Cq_dg4"]
     i_n = i4 - 1j * w * Cdg4 * k
 
-    # current drawn from X by the tail and by C4
+    # current drawn from X by the tail, the tail bank's share of bt and C4
     Y_tail = tail(p, w)
-    Y_in = Y_tail * (1 - v_S) + 1j * w * (p["C4"] + p["Cw:X:g4"]) * (1 - k)
+    Y_S = source_admittance(p, w)
+    Y_in = (Y_tail * (1 - v_S) + tail_bank(p, w).network.first
+            + 1j * w * (p["C4"] + p["Cw:X:g4"]) * (1 - k))
     return StageTwo(
         Y_in=Y_in,
         A_p=-i3 * outp.Z * outp.coupling,
@@ -398,7 +507,8 @@ def stage_two(p, w):
         i3=i3,
         i4=i4,
         Y_tail=Y_tail,
-        C_S=source_capacitance(p),
+        Y_S=Y_S,
+        C_S=Y_S.imag / w,
         ratio=ratio,
     )
 
@@ -493,6 +603,8 @@ def stage_one_noise(p, w):
     the source's own (Rs at T0).
 
     Every source but R_X reaches X through M1's drain current and the cascode's alpha.
+    The input switch's channel and R_BIH beside it are currents from LS into bi, which
+    the bank hands on to g1 and LS.
     M2's channel noise leaves through d1's own admittance, C_d1 and M1's drain, in
     proportion to it against M2's source conductance g2. X is shorted because the short-circuit currents need no load on X, while M2's
     drain conductance on an open X would share each current at X differently.
@@ -508,6 +620,7 @@ def stage_one_noise(p, w):
         return abs(stage.alpha * drain_current(p, w, loop, **injection)) ** 2
 
     Z_RX = resistance(p, "R_X") + 1 / (1j * w * (p["C_X"] + p["Cw:rx"] + p["Cend_R_X"]))
+    bank = {"gate": loop.bank.switch_first, "ls": loop.bank.switch_second}
     terms = {
         "R_Lg": kT * p["R_Lg"] * at_x(source=1.0),
         "R_Ls": kT * p["R_Ls"] * at_x(ls=1 / loop.Z_Ls),
@@ -516,6 +629,8 @@ def stage_one_noise(p, w):
         "M1D": p["S_id1D"] * at_x(ls=share_1D),
         "M2": p["S_id2"] * abs(Y_d1 / (g2 + Y_d1)) ** 2,
         "R_X": kT * p["R_X"] / abs(Z_RX) ** 2,
+        "MBI": kT * channel_conductance(p, "BI") * at_x(**bank),
+        "R_BIH": kT / resistance(p, "R_BIH") * at_x(**bank),
     }
     source = 4 * K_BOLTZMANN * T0 * p["Rs"] * at_x(source=1.0)
     return terms, source
@@ -538,14 +653,16 @@ def stage_two_noise(p, w, two, Y_source):
     With X grounded, a current in the pair reaches the outputs through the KCL at S and
     pushes Y_tail v_S into X; that current then drives X through Y_source + Y_in, and the
     pair's gain takes it to the outputs. A load's current acts on its device through gds
-    as the channel's own would.
+    as the channel's own would. The tail switch's channel noise lands partly on S and
+    partly on X, so X takes the rest as a current of its own.
     """
     outp, outn = output(p, w, "p"), output(p, w, "n")
     G3, gm3 = pair_conductances(p, "3", outp.Z)
     G4, gm4 = pair_conductances(p, "4", outn.Z)
     divisor3, divisor4 = transconductance(p, "3") / G3, transconductance(p, "4") / G4
     Y_tail = tail(p, w)
-    Y_S = Y_tail + G3 + G4 + 1j * w * source_capacitance(p)
+    Y_S = Y_tail + G3 + G4 + source_admittance(p, w)
+    bank = tail_bank(p, w)
     A_d = two.A_p - two.A_n
 
     # each gate node with X held, C_G3 and C4 to ground beside the gate resistor
@@ -557,15 +674,17 @@ def stage_two_noise(p, w, two, Y_source):
     Z_g4 = 1 / (Y_C4 + 1 / resistance(p, "R_G4")
                 + 1j * w * (Cgs4 + Cgd4 + Cgb4 + p["Cw:g4"] + p["Cend_R_G4"]))
 
-    def at_output(n3=0.0, n4=0.0, load_p=0.0, load_n=0.0, across=0.0, gate3=0.0, gate4=0.0):
+    def at_output(n3=0.0, n4=0.0, load_p=0.0, load_n=0.0, across=0.0, gate3=0.0, gate4=0.0, into_x=0.0):
         own3 = (n3 + p["gds3"] * outp.Z * load_p) / divisor3 + gm3 * Z_g3 * gate3
         own4 = (n4 + p["gds4"] * outn.Z * load_n) / divisor4 + gm4 * Z_g4 * gate4
         v_S = (own3 + own4 + across) / Y_S
         i3, i4 = own3 - G3 * v_S, own4 - G4 * v_S
         shorted = outp.coupling * outp.Z * (load_p - i3) - outn.coupling * outn.Z * (load_n - i4)
-        v_X = (Y_tail * v_S - across + Y_C4 * Z_g4 * gate4) / (Y_source + two.Y_in)
+        v_X = (Y_tail * v_S - across + into_x + Y_C4 * Z_g4 * gate4) / (Y_source + two.Y_in)
         return abs(shorted + A_d * v_X) ** 2
 
+    # a current from X into bt across the tail switch, as it lands on S and on X
+    tail_switch = {"across": bank.switch_second, "into_x": bank.switch_first + bank.switch_second}
     kT = thermal(p)
     return {
         "M3": p["S_id3"] * at_output(n3=1.0),
@@ -575,6 +694,8 @@ def stage_two_noise(p, w, two, Y_source):
         "R_L1": kT * p["R_L1"] * at_output(across=1 / (p["R_L1"] + 1j * w * p["L1"])),
         "R_G3": kT / resistance(p, "R_G3") * at_output(gate3=1.0),
         "R_G4": kT / resistance(p, "R_G4") * at_output(gate4=1.0),
+        "MBT": kT * channel_conductance(p, "BT") * at_output(**tail_switch),
+        "R_BTH": kT / resistance(p, "R_BTH") * at_output(**tail_switch),
         "R_mix_bias_p": kT / resistance(p, "R_mix_bias_p") * abs(mixer_bias_share(p, w, "p")) ** 2,
         "R_mix_bias_n": kT / resistance(p, "R_mix_bias_n") * abs(mixer_bias_share(p, w, "n")) ** 2,
     }

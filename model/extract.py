@@ -9,7 +9,7 @@ from overt_balun.errors import MeasurementError
 from overt_balun.raw import read_raw
 from overt_balun.tones import last_periods, phasor
 
-from .decks import DEVICE_QUANTITIES, LEVELS_DBM, TRANSCAPACITANCES, passive_name, vector_name
+from .decks import DEVICE_QUANTITIES, LEVELS_DBM, SWITCHES, TRANSCAPACITANCES, passive_name, vector_name
 from .equations import K_BOLTZMANN, T0, available_dbm, fit_stage, omega
 from .errors import SimulationError
 
@@ -33,6 +33,7 @@ def device_parameters(values, sheet, suffixes):
     capbd and capbs. The intrinsic matrix is not symmetric in saturation.
     The drain and source diffusion resistances are the model's rsh times
     the instance's nrd and nrs, and they cut the pair's gm by about 3%.
+    A bank switch sits at VDS = 0 with no gm, and an open one is kept as it is.
     """
     parameters = {}
     for suffix in suffixes:
@@ -52,6 +53,12 @@ def device_parameters(values, sheet, suffixes):
         })
         for quantity in TRANSCAPACITANCES:
             parameters[f"Cq_{quantity[1:]}{suffix}"] = get[quantity]
+        parameters[f"Vgs{suffix}"] = get["vgs"]
+        if suffix in SWITCHES:
+            if parameters[f"gds{suffix}"] < 0 or get["cgg"] <= 0:
+                raise SimulationError(f"switch {suffix}: gds {get['gds']:.4g} S and cgg {get['cgg']:.4g} F "
+                                      f"at the operating point")
+            continue
         if parameters[f"gm{suffix}"] <= 0 or get["cgg"] <= 0:
             raise SimulationError(f"device {suffix}: gm {get['gm']:.4g} S and cgg {get['cgg']:.4g} F "
                                   f"at the operating point, so it is off")

@@ -28,6 +28,8 @@ SYMBOLS = {
     "XCDEC1": "C_DEC1", "XCDEC2": "C_DEC2",
     "XBIAS_P": "R_mix_bias_p", "XBIAS_N": "R_mix_bias_n",
     "XLOAD_P": "R_mix_load_p", "XLOAD_N": "R_mix_load_n",
+    "XCBI": "C_BI", "XRBIG": "R_BIG", "XRBIH": "R_BIH",
+    "XCBT": "C_BT", "XRBTG": "R_BTG", "XRBTH": "R_BTH",
 }
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -193,11 +195,12 @@ def wire_names(nets, couplings):
     return [f"Cw:{net}" for net in nets] + [f"Cw:{a}:{b}" for a, b in couplings]
 
 
-def wire_capacitances(path, nets, couplings, subckt_name="lna_core"):
+def wire_capacitances(path, nets, couplings, subckt_name="lna_core", optional=()):
     """Cw:NET to AC ground, and Cw:A:B for each coupling kept, from the extraction's C lines.
 
     A capacitor between two nets that is not a kept coupling counts to ground at
-    both ends, and so does one to a net outside the model.
+    both ends, and so does one to a net outside the model. An optional net that
+    the extraction does not name reads zero.
     """
     path = Path(path)
     lines = subckt(logical_lines(path.read_text()), subckt_name, path)
@@ -220,7 +223,7 @@ def wire_capacitances(path, nets, couplings, subckt_name="lna_core"):
         for end in ends:
             if end in names:
                 values[f"Cw:{names[end]}"] += value
-    unseen = sorted(set(nets) - seen)
+    unseen = sorted(set(nets) - seen - set(optional))
     if unseen:
         raise SimulationError(
             f"{path}: {subckt_name} has no capacitor on {', '.join(unseen)}; "

@@ -13,7 +13,7 @@ from model.parameters import Parameters
 F0 = 1.227e9
 W0 = eq.omega(F0)
 TERMINALS = "gdsb"
-DEVICES = ("1", "1D", "2", "3", "4", "_mixp", "_mixn")
+DEVICES = ("1", "1D", "2", "3", "4", "_mixp", "_mixn", "BI", "BT")
 
 
 def ideal_device(m, gm, Cgs=0.0):
@@ -39,15 +39,17 @@ def ideal_macro(Rin=50.0, gm1=0.05, Ls=1.4e-9, C_B=8e-12, C1=1.0e-12, R_X=150.0,
         "RL_P": RL, "RL_N": RL, "C_OP": 1.0, "C_ON": 1.0,
         "R_mix_bias_p": 1e18, "R_mix_bias_n": 1e18, "R_mix_load_p": 250.0, "R_mix_load_n": 250.0,
         "T": 300.0,
+        "C_BI": 0.0, "R_BIG": 1e18, "R_BIH": 1e18, "C_BT": 0.0, "R_BTG": 1e18, "R_BTH": 1e18,
     }
     for name in ("R_X", "R_V2", "R_G3", "R_G4", "RL_P", "RL_N", "R_mix_bias_p", "R_mix_bias_n",
-                 "R_mix_load_p", "R_mix_load_n"):
+                 "R_mix_load_p", "R_mix_load_n", "R_BIG", "R_BIH", "R_BTG", "R_BTH"):
         values[f"Cend_{name}"] = 0.0
     for m, transconductance, Cgs in (("1", gm1, Ct - C1), ("1D", 0.0, 0.0), ("2", 1e6, 0.0), ("3", gm, 0.0),
-                                     ("4", gm, 0.0), ("_mixp", 0.0, 0.0), ("_mixn", 0.0, 0.0)):
+                                     ("4", gm, 0.0), ("_mixp", 0.0, 0.0), ("_mixn", 0.0, 0.0),
+                                     ("BI", 0.0, 0.0), ("BT", 0.0, 0.0)):
         values.update(ideal_device(m, transconductance, Cgs))
         values[f"S_id{m}"] = 0.0
-    values.update({f"Cw:{net}": 0.0 for net in eq.WIRE_NETS})
+    values.update({f"Cw:{net}": 0.0 for net in eq.WIRE_NETS + eq.BANK_NETS})
     values.update({f"Cw:{a}:{b}": 0.0 for a, b in eq.WIRE_COUPLINGS})
     values["Cw:S"] = C_S
     return Parameters(values, "ideal macro")
@@ -122,9 +124,10 @@ def test_balance_ratio_by_hand():
 
 def test_current_ratio_reduces_to_the_balance_ratio():
     Y, gm, C_S = 1.27e-3 - 0.4e-3j, 14e-3, 40e-15
-    assert eq.current_ratio(Y, gm, gm, gm, C_S, W0) == pytest.approx(eq.balance_ratio(Y, gm, C_S, W0))
+    Y_S = 1j * W0 * C_S
+    assert eq.current_ratio(Y, gm, gm, gm, Y_S) == pytest.approx(eq.balance_ratio(Y, gm, C_S, W0))
     # a weaker common-source half makes i3 the larger
-    assert abs(eq.current_ratio(Y, gm, gm, 0.9 * gm, C_S, W0)) > abs(eq.balance_ratio(Y, gm, C_S, W0))
+    assert abs(eq.current_ratio(Y, gm, gm, 0.9 * gm, Y_S)) > abs(eq.balance_ratio(Y, gm, C_S, W0))
 
 
 def test_swapped_sides_flip_the_imbalance_and_the_phase():
@@ -393,6 +396,109 @@ def test_a_zero_resistor_is_refused():
         eq.evaluate(ideal_macro().updated(R_X=0.0), F0)
 
 
+# band banks
+
+F1_L1 = 1.57542e9
+W1 = eq.omega(F1_L1)
+
+
+def series(*capacitances):
+    return 1 / sum(1 / value for value in capacitances)
+
+
+def test_star_to_delta_by_hand():
+    delta = eq.star_to_delta(2.0, 3.0, 5.0)
+    assert (delta.across, delta.first, delta.second) == pytest.approx((0.6, 1.0, 1.5))
+    assert eq.star_to_delta(0.0, 0.0, 0.0).across == 0
+
+
+@pytest.mark.parametrize("junction", [0.0, 20e-15])
+def test_an_open_input_switch_leaves_c1_and_the_series_residue(junction):
+    # gate floating: Cgd and Cgs in series join bi and LS, and bi's junction goes to ground
+    C_BI, overlap = 0.7e-12, 30e-15
+    p = ideal_macro()
+    opened = p.updated(C_BI=C_BI, gdsBI=1e-12, CgsoBI=overlap, CgdoBI=overlap, CjdBI=junction)
+    C_off = overlap / 2
+    residue = C_BI * C_off / (C_BI + C_off + junction)
+    Ct = eq.input_network(p, W0, 20.0).Ct
+    assert eq.input_network(opened, W0, 20.0).Ct == pytest.approx(Ct + residue, rel=1e-6)
+
+
+def test_a_closed_input_switch_adds_c_bi():
+    p = ideal_macro()
+    closed = p.updated(C_BI=0.7e-12, gdsBI=1e9, CgsoBI=30e-15, CgdoBI=30e-15)
+    assert eq.input_network(closed, W0, 20.0).Ct == pytest.approx(
+        eq.input_network(p, W0, 20.0).Ct + 0.7e-12, rel=1e-6)
+
+
+def all_in_the_bank(Ron, Rin=50.0):
+    """The ideal macro with the whole of Ct in a closed input bank of resistance Ron."""
+    Ct = 0.05 * 1.4e-9 / Rin
+    return ideal_macro(Rin=Rin, C1=Ct).updated(C1=0.0, C_BI=Ct, gdsBI=1 / Ron), Ct
+
+
+def test_the_closed_switch_adds_its_ron_to_rin():
+    # 1/Y_t = Ron + 1/(jw Ct), so Z_core = Ron + 1/(jw Ct) + jw Ls (1 + gm1 Ron) + gm1 Ls/Ct
+    Ron = 5.0
+    p, _ = all_in_the_bank(Ron)
+    one = eq.input_network(p, W0, 20.0)
+    assert one.Rin == pytest.approx(50.0 + Ron, rel=1e-9)
+    assert one.Zin.imag == pytest.approx(W0 * 1.4e-9 * 0.05 * Ron, rel=1e-9)
+
+
+def test_the_switch_channel_noise_by_hand():
+    # Ron's voltage in the gate branch drives v_gs through Y_t Z_b, Z_b = Rs + j/(w Ct) when tuned,
+    # so F1 - 1 = (T/T0) (Ron/Rs) (Rs^2 + X^2)/(Ron^2 + X^2) with X = 1/(w Ct)
+    Ron = 5.0
+    p, Ct = all_in_the_bank(Ron)
+    terms, source = eq.stage_one_noise(p.updated(R_X=1e12), W0)
+    X = 1 / (W0 * Ct)
+    by_hand = 300.0 / eq.T0 * Ron / 50.0 * (50.0**2 + X**2) / (Ron**2 + X**2)
+    assert terms["MBI"] / source == pytest.approx(by_hand, rel=1e-6)
+    assert sum(terms.values()) / source == pytest.approx(by_hand, rel=1e-6)
+
+
+def banked_macro():
+    """An input bank that is matched at L2 when closed and tuned to L1 when open, with a lossless switch."""
+    p = ideal_macro(C1=1.0e-12)
+    Cgs1 = p["Cgso1"]
+    Ct_l2 = Cgs1 + p["C1"]
+    Ct_l1 = 1 / (1 / (1 / (W1**2 * (p["Lg"] + p["Ls"]))) - 1 / p["C_B"])
+    return p.updated(C1=Ct_l1 - Cgs1, C_BI=Ct_l2 - Ct_l1)
+
+
+def test_input_bank_in_the_wrong_state_misses_the_match():
+    closed, opened = banked_macro().updated(gdsBI=1e3), banked_macro().updated(gdsBI=0.0)
+    assert eq.evaluate(closed, F0).s11_db < -40
+    assert eq.evaluate(opened, F1_L1).s11_db < -10
+    # the planted fault's two states: open at L2, closed at L1
+    assert eq.evaluate(opened, F0).s11_db > -8
+    assert eq.evaluate(closed, F1_L1).s11_db > -8
+
+
+def test_the_bank_follows_its_switch_not_the_band():
+    opened = banked_macro().updated(gdsBI=0.0)
+    for band in (0, 1):
+        assert eq.evaluate(opened.updated(band=band), F0).s11_db == pytest.approx(
+            eq.evaluate(opened, F0).s11_db, abs=1e-12)
+
+
+def test_a_closed_tail_switch_adds_c_bt_across_the_tail():
+    p = ideal_macro()
+    closed = p.updated(C_BT=0.3e-12, gdsBT=1e9, CgsoBT=20e-15, CgdoBT=20e-15)
+    assert eq.tail(closed, W0) - eq.tail(p, W0) == pytest.approx(1j * W0 * 0.3e-12, rel=1e-6)
+
+
+def test_an_open_tail_switch_puts_its_bt_junction_on_s():
+    # with no channel and no gate path, bt's junction reaches S through C_BT alone
+    C_BT, junction = 0.3e-12, 20e-15
+    p = ideal_macro()
+    opened = p.updated(C_BT=C_BT, gdsBT=0.0, CjsBT=junction)
+    added = eq.source_admittance(opened, W0) - eq.source_admittance(p, W0)
+    assert added == pytest.approx(1j * W0 * C_BT * junction / (C_BT + junction), rel=1e-6)
+    assert abs(eq.tail(opened, W0) - eq.tail(p, W0)) < 1e-12
+
+
 # netlists
 
 def test_the_schematic_itself_runs_without_wire_capacitance(case_path):
@@ -401,7 +507,7 @@ def test_the_schematic_itself_runs_without_wire_capacitance(case_path):
     path.write_text(netlist.CORE.read_text())
     values, kind = bench.wires(path)
     assert kind == "schematic"
-    assert set(values) == set(netlist.wire_names(eq.WIRE_NETS, eq.WIRE_COUPLINGS))
+    assert set(values) == set(netlist.wire_names(eq.WIRE_NETS + eq.BANK_NETS, eq.WIRE_COUPLINGS))
     assert not any(values.values())
 
 
@@ -424,9 +530,10 @@ def test_device_biases_add_the_diffusion_drops():
 
 def test_the_drain_noise_deck_holds_each_device_at_its_bias():
     from model import decks
-    biases = {suffix: {"vgs": 0.7, "vds": 0.3, "vbs": -0.1} for suffix, *_ in decks.DEVICES}
+    amplifiers = [suffix for suffix, *_ in decks.DEVICES if suffix not in decks.SWITCHES]
+    biases = {suffix: {"vgs": 0.7, "vds": 0.3, "vbs": -0.1} for suffix in amplifiers}
     text = decks.device_noise_deck("header.spice", biases, 1.227e9)
-    for suffix, *_ in decks.DEVICES:
+    for suffix in amplifiers:
         name = suffix.lower()
         assert f"Vd_{name} nd_{name} 0 dc 0.3" in text
         assert f"H_{name} hn_{name} 0 Vd_{name} 1" in text
@@ -500,3 +607,51 @@ def test_inductors_follow_their_q():
     values = netlist.inductors()
     assert values["R_L1"] == pytest.approx(2 * math.pi * 1.227e9 * values["L1"] / 4, rel=1e-6)
     assert values["Rs"] == 50.0
+
+
+def test_the_switches_are_probed_as_their_own_kit_devices():
+    from model import decks
+    probes = decks.device_probes()
+    assert probes["BI"] == "m.xdut.xcore.xmbi.msky130_fd_pr__nfet_01v8"
+    assert probes["BT"] == "m.xdut.xcore.xmbt.msky130_fd_pr__nfet_01v8_lvt"
+    assert set(decks.SWITCHES) <= set(probes)
+
+
+def test_the_gain_deck_prints_both_switch_gates():
+    from model import decks
+    text = "\n".join(decks.bank_gate_lines())
+    assert "let bank_gate_gbi = v(xdut.xcore.gbi)/v(vdd)" in text
+    assert "let bank_gate_gbt = v(xdut.xcore.gbt)/v(vdd)" in text
+    assert "print bank_gate_gbi bank_gate_gbt" in text
+
+
+def operating_point(suffix, gm, gds):
+    from model import decks
+    values = {decks.vector_name(suffix, quantity): 0.0 for quantity in decks.DEVICE_QUANTITIES}
+    values.update({decks.vector_name(suffix, "gm"): gm, decks.vector_name(suffix, "gds"): gds,
+                   decks.vector_name(suffix, "cgg"): 30e-15})
+    return values
+
+
+def test_an_open_switch_is_kept_and_an_idle_amplifier_is_refused():
+    from model import extract
+    switch = extract.device_parameters(operating_point("BI", 0.0, 1e-10), {"BI": 0.0}, ["BI"])
+    assert switch["gdsBI"] == pytest.approx(1e-10)
+    with pytest.raises(SimulationError, match="off"):
+        extract.device_parameters(operating_point("1", 0.0, 1e-3), {"1": 0.0}, ["1"])
+
+
+def test_the_bank_passives_are_named():
+    found = {item.symbol: item for item in netlist.core_passives()}
+    for symbol, kind in (("C_BI", "cap"), ("C_BT", "cap"), ("R_BIG", "res"), ("R_BIH", "res"),
+                         ("R_BTG", "res"), ("R_BTH", "res")):
+        assert found[symbol].kind == kind
+
+
+def test_bank_nets_are_read_where_the_extraction_names_them(case_path):
+    path = case_path / "cells.spice"
+    path.write_text(".subckt lna_core X S bt VSS\nCw0 X S 10f\nCw1 bt VSS 3f\nCw2 X bt 2f\n.ends lna_core\n")
+    values = netlist.wire_capacitances(path, ("X", "S", "bi", "bt"), (("X", "bt"),), optional=("bi", "bt"))
+    assert values["Cw:bt"] == pytest.approx(3e-15)
+    assert values["Cw:X:bt"] == pytest.approx(2e-15)
+    assert values["Cw:bi"] == 0.0
