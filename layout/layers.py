@@ -117,3 +117,8 @@ def pin(cell, layer, name, x0, y0, x1, y1):
     rect(cell, layer, x0, y0, x1, y1)
     rect(cell, PIN[layer], x0, y0, x1, y1)
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def label(cell, layer, name, x0, y0, x1, y1):
+    """A net name on the metal's label purpose, with no pin shape, so that it marks no port."""
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[layer][0], texttype=LABEL[layer][1]))

@@ -12,10 +12,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mos  # noqa: E402
 import passives  # noqa: E402
 from currents import LS, SIDE, STACK  # noqa: E402
-from layers import MET1, MET2, MET3, MET4, em_width, pin, rect, snap, via_stack  # noqa: E402
+from layers import MET1, MET2, MET3, MET4, PSDM, em_width, label, pin, rect, snap, via_stack  # noqa: E402
 
 MIRROR_FINGERS = 6              # M1D's fingers in each M1 row, and M2D's in M2's row
 DUMMIES = 4                     # dummy gates at each end of the cascode's rows
+
+# sizes the schematic still trims, as in netlist/lna_core.sp: a MIM's side, a switch's W and
+# fingers, a resistor's w and l (um)
+SIZE = {
+    "XC1": 13,
+    "XCL1": 17.3,
+    "XCBI": 19,
+    "XCBT": 11.5,
+    "XMBI": (90, 18),
+    "XMBT": (90, 18),
+    "XRBIG": (0.35, 30),
+    "XRBIH": (0.35, 100),
+    "XRBTG": (0.35, 30),
+    "XRBTH": (0.35, 100),
+}
+PITCH = 1.1                     # folded resistor segments, close enough that their rpm merges
 
 
 class Core:
@@ -28,7 +44,7 @@ class Core:
     def place(self, part, x, y, mirror=False, flip=False):
         """A reference to part's cell at (x, y), mirrored left to right and/or flipped top to bottom."""
         cell, terminals = part
-        self.library.add(cell)
+        self.library.add(cell, *cell.dependencies(True))
         if mirror and flip:
             reference = gdstk.Reference(cell, (x, y), rotation=math.pi)
         elif mirror:
@@ -70,6 +86,189 @@ def box(terminals, net, index=0):
     return terminals[net][index][1]
 
 
+def folded(name, size, room, odd):
+    """A resistor in the fewest segments of the given parity that keep each body within room."""
+    width, length = size
+    count = 1 if odd else 2
+    while length / count > room:
+        count += 2
+    cell, first, last = passives.folded_resistor(name, width, length, count, PITCH)
+    return cell, {"first": [(MET1, first)], "last": [(MET1, last)]}
+
+
+def outline(part):
+    """The outer edge of a device group's tap ring, in the group's own coordinates."""
+    ring = [piece for _, piece in part[1]["VSS"]]
+    return (min(p[0] for p in ring), min(p[1] for p in ring), max(p[2] for p in ring), max(p[3] for p in ring))
+
+
+def land(core, head, top):
+    """Via1 on a resistor head, under a met2 pad 0.8 um wide that stacks up to top."""
+    x0, y0, x1, y1 = head
+    core.via(MET1, MET2, x0, y0, x1, y1)
+    middle = (x0 + x1) / 2
+    pad = (snap(middle - 0.4), y0, snap(middle + 0.4), y1)
+    if top == MET2:
+        core.wire(MET2, *pad)
+    else:
+        core.via(MET2, top, *pad)
+    return pad
+
+
+def input_bank(core, finger, bar):
+    """C1 and the input bank under the cascode, from g1 (C_B's last finger) to LS's met3 bar.
+
+    C1 hangs from the bar with the bank's MIM below it. The switch sits beside C1 with its source
+    band under the bar, and the two resistors stand in a column at the right.
+    """
+    wire, via = core.wire, core.via
+
+    # MIMs
+    c1_side, bank_side = SIZE["XC1"], SIZE["XCBI"]
+    c1_bottom = bar[0] - 0.4 - c1_side
+    bank_top = c1_bottom - 1.2
+    c1 = core.place(capacitor("cap_c1", c1_side), 78.6, bar[0] - 0.2 - c1_side)
+    cbi = core.place(capacitor("cap_cbi", bank_side), 78.6, bank_top - 0.2 - bank_side)
+    if bank_top - 0.4 - bank_side < 72.5:
+        raise ValueError("C1 and the input bank's MIM reach the VSS plane")
+
+    # switch beside C1, its ring just under the cascode's
+    width, fingers = SIZE["XMBI"]
+    part = mos.bank_switch(width, fingers, "LS", "bi", "gbi", "top", "bi", name="lna_bank_in_switch")
+    ring = outline(part)
+    left = 78.6 + c1_side + 0.5
+    switch = core.place(part, left + ring[2], 117.5 - ring[3], mirror=True)
+    ring = outline((None, switch))
+
+    # hold and gate resistors in one column, their rpm 0.84 clear of RX's
+    floor = 81.25
+    column = snap(max(ring[2] + 0.7, 78.6 + bank_side + 0.7))
+    part = folded("res_rbih", SIZE["XRBIH"], 30.6, odd=False)
+    hold = core.place(part, column, floor + part[0].bounding_box()[1][1], flip=True)
+    column = snap(box(hold, "last")[0] + PITCH)
+    part = folded("res_rbig", SIZE["XRBIG"], 30.6, odd=True)
+    gate = core.place(part, column, floor - part[0].bounding_box()[0][1])
+    if column + 0.35 > 112.3:
+        raise ValueError("the input bank's resistors run into C4")
+
+    # g1: both top plates from C_B's last finger
+    for mim in (c1, cbi):
+        x0, y0, _, y1 = box(mim, "top")
+        wire(MET4, finger, y0, x0, y1)
+
+    # LS: the switch's source band and the hold resistor up to the bar
+    band = box(switch, "LS")
+    via(MET2, MET3, *band)
+    wire(MET3, 78.6 + c1_side, band[1], band[2], bar[1])
+    pad = land(core, box(hold, "last"), MET3)
+    wire(MET3, pad[0], pad[1], pad[2], bar[1])
+
+    # bi: the MIM's plate, widened along its top to the switch's drain band and the hold resistor
+    bus = (bank_top - 1.0, bank_top)
+    pad = land(core, box(hold, "first"), MET3)
+    wire(MET3, 78.6, bus[0], pad[2], bus[1])
+    wire(MET3, pad[0], bus[0], pad[2], pad[3])
+    band = box(switch, "bi")
+    via(MET2, MET3, *band)
+    wire(MET3, band[0], bus[0], band[2], band[3])
+
+    # gbi: the switch's gate to the gate resistor's upper head
+    stub = box(switch, "gbi")
+    pad = land(core, box(gate, "last"), MET2)
+    wire(MET2, stub[0], stub[1], pad[2], stub[3])
+    wire(MET2, pad[0], pad[1], pad[2], stub[3])
+    label(core.cell, MET2, "gbi", pad[0], stub[1], pad[2], stub[3])
+
+    # BANK_IN: from the lower head down to the core's bottom edge, clear of RX's heads
+    pad = land(core, box(gate, "first"), MET2)
+    lane = (108.6, 109.1)
+    wire(MET2, min(lane[0], pad[0]), pad[1], max(lane[1], pad[2]), pad[1] + 0.5)
+    wire(MET2, lane[0], 0.0, lane[1], pad[1] + 0.5)
+    pin(core.cell, MET2, "BANK_IN", lane[0], 0.0, lane[1], 1.0)
+
+    # ring to the cascode's ring
+    middle = snap((ring[0] + ring[2]) / 2)
+    wire(MET1, middle - 0.5, ring[3] - mos.RING, middle + 0.5, 120.0)
+    return c1
+
+
+def tail_bank(core, cascode, s_band):
+    """The tail bank over the cascode, from X (the cascode's X bar) to S (s_band, the pair's source band).
+
+    The switch stands on the X bar with its drain band dropping to it on met4, the MIM beside it, and
+    the two resistors at the left. S runs on met3 along the MIM's foot and down beside C_L1.
+    """
+    wire, via = core.wire, core.via
+    x_bar = box(cascode, "X")
+
+    # switch, its drain band's right end over the X bar
+    width, fingers = SIZE["XMBT"]
+    part = mos.bank_switch(width, fingers, "X", "bt", "gbt", "top", "X", lvt=True, name="lna_bank_tail_switch")
+    right = 96.4
+    switch = core.place(part, right - box(part[1], "X")[2] - 0.025, 143.62 - outline(part)[1])
+    ring = outline((None, switch))
+
+    # MIM beside it, its bottom-plate strip on the right
+    side = SIZE["XCBT"]
+    mim_left = snap(right + 1.4)            # capm 1.34 clear of the switch's met3
+    mim = core.place(capacitor("cap_cbt", side), mim_left + side, 144.2, mirror=True)
+    strip = box(mim, "bottom")
+    if strip[2] > 126.0:
+        raise ValueError("the tail bank's MIM runs into RF_OUTN's coupling capacitor")
+
+    # X: the drain band down to the bar on met4, clear of the current-density probe at x 97
+    band = box(switch, "X")
+    via(MET2, MET4, *band)
+    wire(MET4, max(band[0], x_bar[0] + 0.2), x_bar[1], band[2], band[3])
+
+    # bt: the source band to the MIM's first finger
+    band = box(switch, "bt")
+    via(MET2, MET4, *band)
+    wire(MET4, band[2] - 0.5, band[1], mim_left + 1.4, band[3])
+
+    # S: along the MIM's foot, then down beside C_L1 onto the pair's source band
+    wire(MET3, strip[0], 144.0, 148.7, 146.0)
+    wire(MET3, 146.7, s_band[1], 148.7, 146.0)
+
+    # hold resistor, its X end first and on the right, and the gate resistor left of it
+    floor = 143.9
+    part = folded("res_rbth", SIZE["XRBTH"], 31.0, odd=True)
+    origin = snap(ring[0] - 0.96)
+    hold = core.place(part, origin, floor - part[0].bounding_box()[0][1], mirror=True)
+    part = folded("res_rbtg", SIZE["XRBTG"], 31.0, odd=True)
+    column = snap(box(hold, "last")[0] - 0.46 - 0.84 - 0.81)
+    gate = core.place(part, column, floor + part[0].bounding_box()[1][1], flip=True)
+
+    # hold resistor's X end: met4 into the drain band
+    band = box(switch, "X")
+    pad = land(core, box(hold, "first"), MET4)
+    wire(MET4, pad[0], band[1], band[0] + 1.0, min(pad[3], band[3]))
+
+    # hold resistor's bt end: met4 back to the source band
+    band = box(switch, "bt")
+    pad = land(core, box(hold, "last"), MET4)
+    wire(MET4, pad[0], pad[1], band[0] + 1.2, pad[3])
+    wire(MET4, band[0], band[1], band[0] + 1.2, pad[3])
+
+    # gbt: the switch's gate to the gate resistor's lower head
+    stub = box(switch, "gbt")
+    pad = land(core, box(gate, "last"), MET2)
+    wire(MET2, pad[0], stub[1], stub[2], stub[3])
+    wire(MET2, pad[0], pad[1], pad[2], stub[3])
+    label(core.cell, MET2, "gbt", pad[0], stub[1], pad[2], stub[3])
+
+    # BANK_TAIL: from the upper head down the cascode's left to the core's bottom edge
+    pad = land(core, box(gate, "first"), MET2)
+    lane = (70.8, 71.3)
+    wire(MET2, lane[0], pad[1], pad[2], pad[1] + 0.5)
+    wire(MET2, lane[0], 0.0, lane[1], pad[1] + 0.5)
+    pin(core.cell, MET2, "BANK_TAIL", lane[0], 0.0, lane[1], 1.0)
+
+    # ring to the cascode's ring, their psdm merged
+    wire(MET1, ring[0] + 1.0, 143.0, ring[0] + 2.0, ring[1] + mos.RING)
+    rect(core.cell, PSDM, ring[0] - 0.125, 143.2, ring[2] + 0.125, ring[1] + 0.2)
+
+
 def draw():
     core = Core()
     wire, via = core.wire, core.via
@@ -78,7 +277,6 @@ def draw():
     # A capacitor's origin is its capm's lower left corner, or the mirrored corner. Those whose
     # bottom plate is VSS sit on one met3 plane along the bottom and up the right edge.
     cb = core.place(capacitor("cap_cb", 63), 3.5, 82)
-    c1 = core.place(capacitor("cap_c1", 21), 84, 95.9)
     cb1 = core.place(capacitor("cap_cb1", 31.5), 78, 2)
     cv2 = core.place(capacitor("cap_cv2", 31.5), 78, 38)
     cx = core.place(capacitor("cap_cx", 70), 113, 2)
@@ -113,24 +311,26 @@ def draw():
     # RF_IN: C_B's bottom plate, the one with the larger capacitance to the substrate
     wire(MET3, 0.0, 143.6, box(cb, "bottom")[2], 144.8)
 
-    # g1: C_B's top plate, whose last finger takes C1's top plate, RB1 and M1's gate on met4
+    # g1: C_B's top plate, whose last finger takes RB1, M1's gate, and C1's and the bank's top plates
+    # on met4
     finger = box(cb, "top")[2] - passives.FINGER_WIDTH
     x0, y0, x1, y1 = box(cascode, "g1")
     via(MET2, MET4, x0, y0, x1, y1)
     wire(MET4, finger, y0, x1, y1)
-    x0, y0, _, y1 = box(c1, "top")
-    wire(MET4, finger, y0, x0, y1)
     _, y0, x1, y1 = box(rb1, "high")
     via(MET1, MET4, *box(rb1, "high"))
     wire(MET4, finger, y0, x1, y1)
 
-    # LS: M1's sources down both sides of the cascode onto a met3 bar that is C1's bottom plate
-    bar = wire(MET3, box(cascode, "LS", 0)[0], box(c1, "bottom")[3], box(cascode, "LS", 1)[2],
-               box(c1, "bottom")[3] + 2.0)
+    # LS: M1's sources down both sides of the cascode onto a met3 bar, with C1's bottom plate
+    # hanging from it
+    bar = wire(MET3, box(cascode, "LS", 0)[0], 117.1, box(cascode, "LS", 1)[2], 119.1)
     for index in (0, 1):
         x0, _, x1, y1 = box(cascode, "LS", index)
         wire(MET2, x0, bar[1], x1, y1)
         via(MET2, MET3, x0, bar[1], x1, bar[3], current=LS / 2)
+
+    # the banks
+    input_bank(core, finger, (bar[1], bar[3]))
 
     # X: M2's drains, C_L1, C4 and RX, on met4
     x_route = (140.2, 140.2 + em_width(MET4, STACK))
@@ -150,8 +350,11 @@ def draw():
     wire(MET3, strap[0], source[1], strap[1], source[3])
     via(MET2, MET3, strap[1], source[1], box(pair, "S", 0)[2], source[3], current=STACK)
 
+    # tail bank across L1 beside C_L1
+    tail_bank(core, cascode, source)
+
     # C_L1 across L1, from X to S
-    cl1 = core.place(capacitor("cap_cl1", 17.3), snap(pair_left - 6.58), 118, mirror=True)
+    cl1 = core.place(capacitor("cap_cl1", SIZE["XCL1"]), snap(pair_left - 6.58), 118, mirror=True)
     x0, y0, _, _ = box(cl1, "top")
     wire(MET4, x0, y0, x0 + 1.2, x_route[1])
     via(MET2, MET3, strap[0], source[1], strap[1] - 0.2, source[3])
@@ -279,8 +482,7 @@ def draw():
     pin(core.cell, MET3, "RF_IN", 0.0, 143.6, 1.0, 144.8)
     pin(core.cell, MET3, "RF_OUTN", 126.3, 177.0, 127.8, 179.7)
     pin(core.cell, MET3, "RF_OUTP", 195.2, 177.0, 196.7, 179.7)
-    x0, y0, x1, _ = box(c1, "bottom")
-    pin(core.cell, MET3, "LS", x0, y0, x1, y0 + 2.0)
+    pin(core.cell, MET3, "LS", bar[0], bar[1], box(cascode, "LS", 0)[2], bar[3])
     pin(core.cell, MET4, "X", 104.0, x_route[0], 106.0, x_route[1])
     pin(core.cell, MET3, "S", strap[1] + 0.1, source[1], strap[1] + 1.1, source[3])
     pin(core.cell, MET4, "VDD", side[0], 100.0, side[1], 102.0)

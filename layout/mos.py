@@ -607,3 +607,49 @@ def bias_devices(name="lna_bias"):
         terminals[net] = [_terminal(cell, "left", box[0], edge[0], low, high),
                           _terminal(cell, "right", box[2], edge[2], low, high)]
     return cell, terminals
+
+
+def bank_switch(width, fingers, ends, inner, gate, gate_end, lower, lvt=False, name="lna_bank_switch"):
+    """A band bank's switch: one island in a tap ring, its gate strapped along one end.
+
+    The strips alternate between ends, which also takes both outer strips, and inner. The net lower
+    runs on a met2 band over the lower part of the fingers and the other net over the upper part,
+    each band ending 0.13 past its outer via1 columns. The gate leaves the ring on met2 past the
+    island's left end.
+    """
+    cell = gdstk.Cell(name)
+    length = 0.15
+    finger = snap(width / fingers)
+    gap = 0.45                      # the bands' met3 and met4 join wide plates, which need 0.4
+    zone = snap((finger - gap) / 2)
+    bar = 0.4
+    strips = [ends if index % 2 == 0 else inner for index in range(fingers + 1)]
+    straps = {"bottom": [gate] if gate_end == "bottom" else [], "top": [gate] if gate_end == "top" else []}
+    device = mos(cell, 0, 0, finger, length, strips, [gate] * fingers, lvt=lvt, **straps)
+
+    # bands
+    upper = ends if lower == inner else inner
+    bands = {lower: (device.y0, device.y0 + zone), upper: (device.y1 - zone, device.y1)}
+    terminals = {}
+    for net, (low, high) in bands.items():
+        xs = device.strip_x(net)
+        for center in xs:
+            strip_vias(cell, center, low, high)
+        terminals[net] = [(MET2, rect(cell, MET2, min(xs) - 0.13, low, max(xs) + 0.13, high))]
+
+    # gate bar, out past the left end to a via1 pad
+    sign, edge = (-1, device.y0) if gate_end == "bottom" else (1, device.y1)
+    low, high = sorted((edge + sign * GATE_METAL[0], edge + sign * (GATE_METAL[0] + bar)))
+    pad = (device.x0 - 0.9, device.x0 - 0.4)
+    rect(cell, MET1, pad[0], low, device.x1, high)
+    rect(cell, MET2, pad[0], low, pad[1], high)
+    via1(cell, pad[0], low, pad[1], high)
+
+    # tap ring
+    far = (edge + sign * (GATE_METAL[0] + bar + WIDE_SPACE), edge - sign * (finger + TAP_GAP))
+    inner_box = (pad[0] - WIDE_SPACE, min(far), device.x1 + TAP_GAP, max(far))
+    ring = tap_ring(cell, *inner_box)
+    outer = (inner_box[0] - RING, inner_box[1] - RING, inner_box[2] + RING, inner_box[3] + RING)
+    terminals["VSS"] = [(MET1, side) for side in ring]
+    terminals[gate] = [_terminal(cell, "left", pad[1], outer[0], low, high)]
+    return cell, terminals

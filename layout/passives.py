@@ -94,3 +94,22 @@ def capacitor(name, width, length, strip=1.5):
         cut_array(cell, cut, size, space, finger[0] + VIA3_INSET, finger[1] + VIA3_INSET,
                   finger[2] - VIA3_INSET, finger[3] - VIA3_INSET)
     return cell, top, bottom
+
+
+def folded_resistor(name, width, length, segments, pitch):
+    """A res_high_po of the given length in equal segments side by side, joined head to head on met1.
+
+    LVS merges the series segments into one device. Returns the cell, the first segment's lower head
+    and the last segment's far head, which is an upper one for an odd count."""
+    cell = gdstk.Cell(name)
+    segment, low, high = resistor(f"{name}_segment", width, length / segments)
+    heads = []
+    for index in range(segments):
+        x = snap(index * pitch)
+        cell.add(gdstk.Reference(segment, (x, 0)))
+        heads.append([(snap(x + box[0]), box[1], snap(x + box[2]), box[3]) for box in (low, high)])
+    for index in range(segments - 1):
+        end = (index + 1) % 2
+        left, right = heads[index][end], heads[index + 1][end]
+        rect(cell, MET1, left[0], left[1], right[2], left[3])
+    return cell, heads[0][0], heads[-1][segments % 2]

@@ -15,7 +15,7 @@ XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * input bank, closed for L2
 XCBI g1 bi sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=18 ad=14.85 as=14.85 pd=95.94 ps=95.94
+XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=18 ad=14.85 as=16.3 pd=95.94 ps=106.52
 XRBIG BANK_IN gbi VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XRBIH bi LS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * cascode, gm/ID 12 and half of M1's width keeps the pole at d1 above 15 GHz
@@ -31,7 +31,7 @@ XCX rx VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCL1 X S sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * tail bank, closed for L2
-XMBT X gbt bt VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=18 ad=14.85 as=14.85 pd=95.94 ps=95.94
+XMBT X gbt bt VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=18 ad=16.3 as=14.85 pd=106.52 ps=95.94
 XCBT bt S sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 XRBTG BANK_TAIL gbt VSS sky130_fd_pr__res_high_po w=0.35 l=30
 XRBTH bt X VSS sky130_fd_pr__res_high_po w=0.35 l=100
