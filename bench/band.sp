@@ -11,3 +11,6 @@
 .param wide_high={band > 0.5 ? 1.610e9 : 1.254e9}
 .csparam f0={f0} period={period}
 .csparam band_low={band_low} band_high={band_high} wide_low={wide_low} wide_high={wide_high}
+* the other band's centre, where the function bench switches to
+.param f_other={band > 0.5 ? 1.227e9 : 1.57542e9}
+.csparam f_other={f_other}

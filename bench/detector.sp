@@ -37,7 +37,7 @@ ac lin 1 $&f0 $&f0
 let gain_sim_db = db(v(rf_outp) - v(rf_outn))
 
 * readings on ATEST, each averaged over the last 0.2 us of its level
-save v(atest) v(xdut.det_out) l.xdut.xl1.l1#branch
+save v(atest) v(xdut.det_out) l.xdut.xl1.l1#branch v(vdd) v(xdut.xcore.gbi) v(xdut.xcore.gbt)
 tran 50n $&stop_time
 meas tran reading_idle_v avg v(atest) from=0.8u to=$&rf_start
 let low_from = step_time - 0.2u
@@ -61,6 +61,18 @@ let error_db = abs(gain_det_db - gain_sim_db)
 let branch_ma = abs(1e3*branch_a)
 print gain_sim_db gain_det_db error_db
 print reading_idle_v reading_low_v reading_high_v delta_mv settle_uv branch_ma
+
+* band state over the readings, each bank switch's gate as a fraction of the supply
+let gate_in = v(xdut.xcore.gbi)/v(vdd)
+let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+meas tran gate_in_low min gate_in from=0.8u to=$&stop_time
+meas tran gate_in_high max gate_in from=0.8u to=$&stop_time
+meas tran gate_tail_low min gate_tail from=0.8u to=$&stop_time
+meas tran gate_tail_high max gate_tail from=0.8u to=$&stop_time
+compose bank_gates values $&gate_in_low $&gate_in_high $&gate_tail_low $&gate_tail_high
+let bank_gate_min = vecmin(bank_gates)
+let bank_gate_max = vecmax(bank_gates)
+print bank_gate_min bank_gate_max
 .endc
 
 .end

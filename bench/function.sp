@@ -10,7 +10,17 @@ overt_balun whole circuit from power-up through every mode and transition
 
 * supply, up in 1 us
 Vsupply vdd_src 0 pwl(0 0 1u {vdd})
-Vband band_drive 0 {band > 0.5 ? vdd : 0}
+
+* BAND flips to the other band in the last normal dwell and back 2.5 us later.
+* A burst starts 0.3 us after each BAND edge, and one 2 us after the first edge
+* gives the other band's steady gain.
+.param switch_at=80.5u return_at=83u settle_time=0.3u stop_time=83.5u
+.param away_start={switch_at+settle_time} steady_start={switch_at+2u} back_start={return_at+settle_time}
+.param band_level={band > 0.5 ? vdd : 0} other_level={band > 0.5 ? 0 : vdd}
+.csparam away_start={away_start} steady_start={steady_start} back_start={back_start}
+.csparam stop_time={stop_time} band_level={band_level} other_level={other_level}
+Vband band_drive 0 pwl(0 {band_level} {switch_at} {band_level} {switch_at+5n} {other_level}
++ {return_at} {other_level} {return_at+5n} {band_level})
 
 * mode sequence: off, normal, gain test, monitor, off, gain test, normal,
 * monitor, gain test, off, monitor, normal, off, normal
@@ -29,10 +39,22 @@ Vtest test_drive 0 pwl(0 0 14u 0 14.005u {vdd} 22u {vdd} 22.005u 0 26u 0 26.005u
 * The second sine starts a whole number of periods later in antiphase, so
 * the pair cancels and the source is quiet outside the burst.
 Vrf_on emf rf_mid sin(0 {rf_peak} {f0} {rf_start})
-Vrf_off rf_mid 0 sin(0 {-rf_peak} {f0} {rf_start+rf_periods*period})
+Vrf_off rf_mid rf_away sin(0 {-rf_peak} {f0} {rf_start+rf_periods*period})
+
+* bursts after the BAND edges, each at the band then selected
+Vaway_on rf_away rf_away_mid sin(0 {rf_peak} {f_other} {away_start})
+Vaway_off rf_away_mid rf_steady sin(0 {-rf_peak} {f_other} {away_start+rf_periods/f_other})
+Vsteady_on rf_steady rf_steady_mid sin(0 {rf_peak} {f_other} {steady_start})
+Vsteady_off rf_steady_mid rf_back sin(0 {-rf_peak} {f_other} {steady_start+rf_periods/f_other})
+Vback_on rf_back rf_back_mid sin(0 {rf_peak} {f0} {back_start})
+Vback_off rf_back_mid 0 sin(0 {-rf_peak} {f0} {back_start+rf_periods*period})
+
 * The sine sets no breakpoints and the step would alias over whole periods,
-* so this clock puts a breakpoint every fortieth of a period in the burst.
-Vstep step 0 pulse(0 1 {rf_start} {period/40} {period/40} {period/40} {3*period/40} {40*rf_periods/3})
+* so these clocks put a breakpoint every fortieth of a period in each burst.
+Vstep step step_away pulse(0 1 {rf_start} {period/40} {period/40} {period/40} {3*period/40} {40*rf_periods/3})
+Vstep_away step_away step_steady pulse(0 1 {away_start} {1/f_other/40} {1/f_other/40} {1/f_other/40} {3/f_other/40} {40*rf_periods/3})
+Vstep_steady step_steady step_back pulse(0 1 {steady_start} {1/f_other/40} {1/f_other/40} {1/f_other/40} {3/f_other/40} {40*rf_periods/3})
+Vstep_back step_back 0 pulse(0 1 {back_start} {period/40} {period/40} {period/40} {3*period/40} {40*rf_periods/3})
 Rstep step 0 1k
 
 * tester relay: ATEST to a 0.9 V force and measure source, else the
@@ -50,7 +72,8 @@ print f0_mhz
 save v(rf_outp) v(rf_outn) v(emf) v(atest) v(xdut.det_out) i(vsupply) i(vforce) l.xdut.xl1.l1#branch
 save v(xdut.bias_en) v(xdut.bias_en_b) v(xdut.det_en) v(xdut.det_en_b)
 save v(xdut.sel_det) v(xdut.sel_det_b) v(xdut.sel_mon) v(xdut.sel_mon_b)
-tran 100n 80u
+save v(vdd) v(xdut.xcore.gbi) v(xdut.xcore.gbt)
+tran 100n $&stop_time
 
 * gain over the last 20 periods of the burst
 let burst_end = rf_start + rf_periods*period
@@ -67,6 +90,17 @@ meas tran out_s integ out_sin from=$&window_start to=$&burst_end
 meas tran emf_c integ emf_cos from=$&window_start to=$&burst_end
 meas tran emf_s integ emf_sin from=$&window_start to=$&burst_end
 let gain_db = 10*log10((out_c^2 + out_s^2)/(emf_c^2 + emf_s^2))
+
+* band state over the gain window, each bank switch's gate as a fraction of the supply
+let gate_in = v(xdut.xcore.gbi)/v(vdd)
+let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+meas tran gate_in_low min gate_in from=$&window_start to=$&burst_end
+meas tran gate_in_high max gate_in from=$&window_start to=$&burst_end
+meas tran gate_tail_low min gate_tail from=$&window_start to=$&burst_end
+meas tran gate_tail_high max gate_tail from=$&window_start to=$&burst_end
+compose bank_gates values $&gate_in_low $&gate_in_high $&gate_tail_low $&gate_tail_high
+let bank_gate_min = vecmin(bank_gates)
+let bank_gate_max = vecmax(bank_gates)
 
 * mode checks over the last 0.5 us of each dwell, and the branch's peak over the whole dwell
 * modes: 0 off, 1 bias monitor, 2 normal, 3 gain test
@@ -157,7 +191,51 @@ while k lt length(check_time)
   let k = k + 1
 end
 
+* band switching: each burst after a BAND edge is read like the first, and its
+* gain must meet the gain row and lie within 1 dB of the same band's steady gain
+compose switch_start values $&away_start $&steady_start $&back_start
+compose switch_freq values $&f_other $&f_other $&f0
+compose switch_high values $&other_level $&other_level $&band_level
+let switch_gain = vector(3)
+let band_errors = 0
+let k = 0
+while k lt 3
+  let freq = switch_freq[k]
+  let read_to = switch_start[k] + rf_periods/freq
+  let read_from = read_to - 20/freq
+  let phase = 2*pi*freq*(time - switch_start[k])
+  let out_cos = out_diff*cos(phase)
+  let out_sin = out_diff*sin(phase)
+  let emf_cos = half_emf*cos(phase)
+  let emf_sin = half_emf*sin(phase)
+  meas tran out_c integ out_cos from=$&read_from to=$&read_to
+  meas tran out_s integ out_sin from=$&read_from to=$&read_to
+  meas tran emf_c integ emf_cos from=$&read_from to=$&read_to
+  meas tran emf_s integ emf_sin from=$&read_from to=$&read_to
+  let switch_gain[k] = 10*log10((out_c^2 + out_s^2)/(emf_c^2 + emf_s^2))
+
+  * both bank gates on the selected band's rail
+  let window = (time ge read_from) and (time le read_to)
+  let gate_in_mean = mean(gate_in*window)/mean(window)
+  let gate_tail_mean = mean(gate_tail*window)/mean(window)
+  if switch_high[k] gt 0
+    let band_errors = band_errors + (gate_in_mean lt 0.9) + (gate_tail_mean lt 0.9)
+  else
+    let band_errors = band_errors + (gate_in_mean gt 0.1) + (gate_tail_mean gt 0.1)
+  end
+  let k = k + 1
+end
+let gain_switched_db = switch_gain[0]
+let gain_switched_steady_db = switch_gain[1]
+let gain_returned_db = switch_gain[2]
+let band_errors = band_errors + (gain_switched_db lt 18) + (abs(gain_switched_db - gain_switched_steady_db) gt 1)
+let band_errors = band_errors + (gain_returned_db lt 18) + (abs(gain_returned_db - gain_db) gt 1)
+echo band switch gain_switched_db $&gain_switched_db steady $&gain_switched_steady_db gain_returned_db $&gain_returned_db errors $&band_errors
+let mode_errors = mode_errors + band_errors
+
 print gain_db
+print bank_gate_min bank_gate_max
+print gain_switched_db gain_switched_steady_db gain_returned_db
 print normal_branch_ma
 print det_idle_v
 print ibias_mon_ua

@@ -13,6 +13,16 @@ Vband band_drive 0 {band > 0.5 ? vdd : 0}
 set num_threads=1
 let f0_mhz = f0/1e6
 print f0_mhz
+
+* band state at the operating point, each bank switch's gate as a fraction of the supply
+op
+let gate_in = v(xdut.xcore.gbi)/v(vdd)
+let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+compose bank_gates values $&gate_in $&gate_tail
+let bank_gate_min = vecmin(bank_gates)
+let bank_gate_max = vecmax(bank_gates)
+print bank_gate_min bank_gate_max
+
 noise v(rf_outp,rf_outn) vrf lin 1 $&f0 $&f0
 setplot noise1
 

@@ -26,6 +26,11 @@ print f0_mhz
 * the post script reads the tone's frequency here
 echo $&f0 > f0_hz.txt
 save v(emf) v(rf_outp) v(rf_outn) v(xdut.x) v(xdut.s) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.d1)
+save v(vdd) v(xdut.xcore.gbi) v(xdut.xcore.gbt)
+
+* band state over every record, each bank switch's gate as a fraction of the supply
+set gate_lowest = 1e3
+set gate_highest = -1e3
 
 * available power in dBm, EMF peak = sqrt(8 * 50 ohm * P)
 foreach level -40 -34 -30 -28 -26 -24 -22 -20 -18 -16 -14
@@ -33,8 +38,27 @@ foreach level -40 -34 -30 -28 -26 -24 -22 -20 -18 -16 -14
   alter @vrf[sin] = [ 0 $&amplitude $&f0 ]
   tran 1n $&record_stop $&record_start
   write p1db_{$level}.raw v(emf) v(rf_outp) v(rf_outn) v(xdut.x) v(xdut.s) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.d1)
+  let gate_in = v(xdut.xcore.gbi)/v(vdd)
+  let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+  let gate_low = vecmin(gate_in)
+  let gate_high = vecmax(gate_in)
+  if vecmin(gate_tail) lt gate_low
+    let gate_low = vecmin(gate_tail)
+  end
+  if vecmax(gate_tail) gt gate_high
+    let gate_high = vecmax(gate_tail)
+  end
+  if gate_low lt $gate_lowest
+    set gate_lowest = $&gate_low
+  end
+  if gate_high gt $gate_highest
+    set gate_highest = $&gate_high
+  end
   destroy all
 end
+let bank_gate_min = $gate_lowest
+let bank_gate_max = $gate_highest
+print bank_gate_min bank_gate_max
 .endc
 
 .end

@@ -20,6 +20,18 @@ let supply_mw = v(vdd_src)*(-i(vsupply))*1e3
 let supply_ua = -i(vsupply)*1e6
 meas tran power_mw avg supply_mw from=20u to=30u
 meas tran idle_ua avg supply_ua from=45u to=50u
+
+* band state over the power reading, each bank switch's gate as a fraction of the supply
+let gate_in = v(xdut.xcore.gbi)/v(vdd)
+let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+meas tran gate_in_low min gate_in from=20u to=30u
+meas tran gate_in_high max gate_in from=20u to=30u
+meas tran gate_tail_low min gate_tail from=20u to=30u
+meas tran gate_tail_high max gate_tail from=20u to=30u
+compose bank_gates values $&gate_in_low $&gate_in_high $&gate_tail_low $&gate_tail_high
+let bank_gate_min = vecmin(bank_gates)
+let bank_gate_max = vecmax(bank_gates)
+print bank_gate_min bank_gate_max
 .endc
 
 .end

@@ -15,6 +15,15 @@ set num_threads=1
 let f0_mhz = f0/1e6
 print f0_mhz
 
+* band state at the operating point, each bank switch's gate as a fraction of the supply
+op
+let gate_in = v(xdut.xcore.gbi)/v(vdd)
+let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+compose bank_gates values $&gate_in $&gate_tail
+let bank_gate_min = vecmin(bank_gates)
+let bank_gate_max = vecmax(bank_gates)
+print bank_gate_min bank_gate_max
+
 ac dec 50 1meg 100meg
 let freq_mhz = frequency/1e6
 

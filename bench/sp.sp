@@ -24,6 +24,14 @@ let x_dc_v = v(xdut.x)
 let s_dc_v = v(xdut.s)
 print stack_ma x_dc_v s_dc_v
 
+* band state, each bank switch's gate as a fraction of the supply
+let gate_in = v(xdut.xcore.gbi)/v(vdd)
+let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+compose bank_gates values $&gate_in $&gate_tail
+let bank_gate_min = vecmin(bank_gates)
+let bank_gate_max = vecmax(bank_gates)
+print bank_gate_min bank_gate_max
+
 * gain and balance at f0
 ac lin 1 $&f0 $&f0
 let diff = v(rf_outp) - v(rf_outn)

@@ -6,7 +6,7 @@
 .param ramp_end=1u enable_off=15u enable_on=20u settle_end=30u
 .param pulse_1=30u pulse_2=36u pulse_3=42u pulse_4=48u stop_time=56u
 .param width_1=20n width_2=100n width_3=500n width_4=2u
-.csparam enable_off={enable_off} enable_on={enable_on} settle_end={settle_end} stop_time={stop_time}
+.csparam ramp_end={ramp_end} enable_off={enable_off} enable_on={enable_on} settle_end={settle_end} stop_time={stop_time}
 .csparam pulse_1={pulse_1} pulse_2={pulse_2} pulse_3={pulse_3} pulse_4={pulse_4}
 .csparam width_1={width_1} width_2={width_2} width_3={width_3} width_4={width_4}
 
@@ -35,7 +35,7 @@ Rstep step_4 0 1k
 set num_threads=1
 let f0_mhz = f0/1e6
 print f0_mhz
-save l.xdut.xl1.l1#branch v(xdut.iref_m1) v(xdut.xcore.gate_bias) v(xdut.xcore.vb2)
+save l.xdut.xl1.l1#branch v(xdut.iref_m1) v(xdut.xcore.gate_bias) v(xdut.xcore.vb2) v(vdd) v(xdut.xcore.gbi) v(xdut.xcore.gbt)
 tran 50n $&stop_time
 
 * stack current through L1, in mA
@@ -85,6 +85,18 @@ let restart_peak_500ns = peaks[2]
 let restart_peak_2us = peaks[3]
 let restart_peak = vecmax(peaks)
 print restart_peak_20ns restart_peak_100ns restart_peak_500ns restart_peak_2us restart_peak
+
+* band state over the run once the supply is up, each bank switch's gate as a fraction of the supply
+let gate_in = v(xdut.xcore.gbi)/v(vdd)
+let gate_tail = v(xdut.xcore.gbt)/v(vdd)
+meas tran gate_in_low min gate_in from=$&ramp_end to=$&stop_time
+meas tran gate_in_high max gate_in from=$&ramp_end to=$&stop_time
+meas tran gate_tail_low min gate_tail from=$&ramp_end to=$&stop_time
+meas tran gate_tail_high max gate_tail from=$&ramp_end to=$&stop_time
+compose bank_gates values $&gate_in_low $&gate_in_high $&gate_tail_low $&gate_tail_high
+let bank_gate_min = vecmin(bank_gates)
+let bank_gate_max = vecmax(bank_gates)
+print bank_gate_min bank_gate_max
 .endc
 
 .end

@@ -10,13 +10,18 @@ XCB g1 RF_IN sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * first stage
 * gm/ID 15 at 3.5 mA, gm 50 mS, Cgs about 0.38 pF
 XM1 d1 g1 LS VSS sky130_fd_pr__nfet_01v8 W=576 L=0.15 nf=96 ad=95.04 as=95.04 pd=607.68 ps=607.68
-* Ct = gm1*Ls/50 ohm = 1.4 pF for Ls 1.4 nH, so C1 adds about 0.9 pF
-XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* C1 alone tunes the input to L1 with Lg at 10.8 nH, 0.23 pF
+* 10.5 um leaves room for the extracted 38 fF on g1
+XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * input bank, closed for L2
+* 0.73 pF brings the resonance down to L2
 XCBI g1 bi sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 5 to 11 ohm on over the corners, under 0.1 dB of NF
 XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=18 ad=14.85 as=14.85 pd=95.94 ps=95.94
+* 30 kohm lets the gate follow the RF on its channel and still settles in nanoseconds
 XRBIG BANK_IN gbi VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* holds the open plate at LS's DC, 100 kohm so it adds no noise at f0
 XRBIH bi LS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * cascode, gm/ID 12 and half of M1's width keeps the pole at d1 above 15 GHz
 XM2 X vb2 d1 VSS sky130_fd_pr__nfet_01v8 W=288 L=0.15 nf=48 ad=47.52 as=47.52 pd=303.84 ps=303.84
@@ -27,13 +32,18 @@ XRX X rx VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
 * 10 pF block, 13 ohm at f0
 XCX rx VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * C_L1 resonates L1 at f0 so the tail admittance is nearly real
-* 17.3 um centres the phase error between the high and low capacitor corners of the extracted core
-XCL1 X S sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* 13.8 um with the open bank's residue tunes the choke at GPS L1. The phase error then
+* sits about 1 degree low in both bands on the schematic, which the extraction adds back.
+XCL1 X S sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
 
 * tail bank, closed for L2
+* switch on the X side, where VGS is largest
 XMBT X gbt bt VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=18 ad=14.85 as=14.85 pd=95.94 ps=95.94
-XCBT bt S sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* 0.23 pF with C_L1 makes up the 0.61 pF that tunes L1 at L2
+XCBT bt S sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* 30 kohm lets the gate follow the RF on its channel and still settles in nanoseconds
 XRBTG BANK_TAIL gbt VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* holds the open plate at X's DC, 100 kohm so it adds no noise at f0
 XRBTH bt X VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * balun pair, lvt, gm/ID 8.5 at 1.65 mA each, gm 14 mS
@@ -59,9 +69,10 @@ XRG3 gate_bias g3 VSS sky130_fd_pr__res_high_po w=0.69 l=4
 XRG4 gate_bias g4 VSS sky130_fd_pr__res_high_po w=0.69 l=4
 
 * loads
-* 210 and 243 ohm, a ratio of 1.16 that removes the systematic imbalance of the tail conductance
+* 213 and 243 ohm: the ratio splits the tail's systematic imbalance between the bands,
+* L2 reading high on RF_OUTP and L1 high on RF_OUTN
 * larger loads push the pair toward triode at ss and 125 C, where balance then fails
-XRLP VDD outp VSS sky130_fd_pr__res_high_po w=5.73 l=2.4
+XRLP VDD outp VSS sky130_fd_pr__res_high_po w=5.73 l=2.45
 XRLN VDD outn VSS sky130_fd_pr__res_high_po w=5.73 l=3.0
 
 * output coupling
