@@ -195,7 +195,7 @@ end
 * gain must meet the gain row and lie within 1 dB of the same band's steady gain
 compose switch_start values $&away_start $&steady_start $&back_start
 compose switch_freq values $&f_other $&f_other $&f0
-compose switch_high values $&other_level $&other_level $&band_level
+compose switch_band values $&other_level $&other_level $&band_level
 let switch_gain = vector(3)
 let band_errors = 0
 let k = 0
@@ -214,14 +214,14 @@ while k lt 3
   meas tran emf_s integ emf_sin from=$&read_from to=$&read_to
   let switch_gain[k] = 10*log10((out_c^2 + out_s^2)/(emf_c^2 + emf_s^2))
 
-  * both bank gates on the selected band's rail
+  * both bank gates on the selected band's rail: high, banks closed, for L2
   let window = (time ge read_from) and (time le read_to)
   let gate_in_mean = mean(gate_in*window)/mean(window)
   let gate_tail_mean = mean(gate_tail*window)/mean(window)
-  if switch_high[k] gt 0
-    let band_errors = band_errors + (gate_in_mean lt 0.9) + (gate_tail_mean lt 0.9)
-  else
+  if switch_band[k] gt 0
     let band_errors = band_errors + (gate_in_mean gt 0.1) + (gate_tail_mean gt 0.1)
+  else
+    let band_errors = band_errors + (gate_in_mean lt 0.9) + (gate_tail_mean lt 0.9)
   end
   let k = k + 1
 end

@@ -10,15 +10,16 @@ XCB g1 RF_IN sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * first stage
 * gm/ID 15 at 3.5 mA, gm 50 mS, Cgs about 0.38 pF
 XM1 d1 g1 LS VSS sky130_fd_pr__nfet_01v8 W=576 L=0.15 nf=96 ad=95.04 as=95.04 pd=607.68 ps=607.68
-* C1 alone tunes the input to L1 with Lg at 10.8 nH, 0.23 pF
-* 10.5 um leaves room for the extracted 38 fF on g1
-XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* C1 with the open bank's residue tunes the input to L1 with Lg at 10.8 nH, 0.19 pF
+* 9.5 um leaves room for the extracted 38 fF on g1
+XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * input bank, closed for L2
 * 0.73 pF brings the resonance down to L2
 XCBI g1 bi sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-* 5 to 11 ohm on over the corners, under 0.1 dB of NF
-XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=18 ad=14.85 as=14.85 pd=95.94 ps=95.94
+* The switch's resistance in series with 0.73 pF loads g1 like a shunt resistor. At 90 um it
+* cost 0.5 dB of NF at ss_hot in L2, at 180 um 0.25 dB.
+XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.15 nf=36 ad=29.7 as=29.7 pd=191.88 ps=191.88
 * 30 kohm lets the gate follow the RF on its channel and still settles in nanoseconds
 XRBIG BANK_IN gbi VSS sky130_fd_pr__res_high_po w=0.35 l=30
 * holds the open plate at LS's DC, 100 kohm so it adds no noise at f0
