@@ -1,7 +1,12 @@
-* nf_sweep: noise figure of overt_balun from 1.0 to 1.45 GHz from .noise
+* nf_sweep: noise figure of overt_balun over 450 MHz around its band from .noise
 
 .param band=0
 .include ../fixture.sp
+
+* sweep span, 450 MHz around each band
+.param sweep_low={band > 0.5 ? 1.35e9 : 1.0e9}
+.param sweep_high={sweep_low + 450e6}
+.csparam sweep_low={sweep_low} sweep_high={sweep_high}
 
 Vrf emf 0 dc 0 ac 1
 Vsupply vdd_src 0 {vdd}
@@ -22,7 +27,7 @@ print nf_db
 
 * the band in 5 MHz steps
 * A one-point noise run makes no integrated-noise plot, so this spectrum is noise2.
-noise v(rf_outp,rf_outn) vrf lin 91 1.0g 1.45g
+noise v(rf_outp,rf_outn) vrf lin 91 $&sweep_low $&sweep_high
 setplot noise2
 let nf_sweep_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_band_min_db = vecmin(nf_sweep_db)
