@@ -293,10 +293,13 @@ but fourteen faults were shown that no sign-off check sees.
      - The model's planted fault, C_B typed smaller in the netlist than
        drawn, is caught by LVS of the lna_core configuration anyway.
      - medium
-     - To be replaced by the input bank's switch gate on the wrong polarity
-       of the band control, which LVS cannot see, once the banks exist.
-     - Not built yet: the band-select work adds it with the project row
-       model_s11.
+     - Replaced by the input bank's drive taken from the BAND pin in place
+       of its complement (``tests/faults/bank_polarity.patch``). Both views
+       share the slip and LVS of lna_core cannot see it. The model reads the
+       switch's operating point, so the bank runs open in its L2 figures.
+     - The faults check: the project rows model_s11 and s11 each fail with
+       the patch. Its margin on the extracted core is in the design notes
+       (Band select).
    * - 25
      - The model solved nodal networks, so a reader found no gain equation,
        and its cubic was fitted about 1 dB from the 1 dB point.
@@ -312,15 +315,16 @@ but fourteen faults were shown that no sign-off check sees.
      - high
      - Every deck derives f0 and its band edges from band and prints
        f0_mhz.
-     - The printed f0_mhz of every L1 run (1575.42).
+     - The f0 rows of every L1 run (1575.42), beside the band-state rows of
+       finding 39.
    * - 27
      - An input bank of 0.5 pF centres the L2 resonance at 1.30 to 1.33 GHz,
        and a tail switch on the S side reads 30 to 43 ohm.
      - low
-     - About 0.75 pF of input bank with Lg held, and the tail switch on the
-       X side.
-     - Not built yet: sp, noise and p1db in both bands once the banks
-       exist.
+     - 0.73 pF of input bank with Lg held at 10.8 nH, C1 cut to about
+       0.19 pF, and the tail switch on the X side. The input switch is
+       180 um, because at 90 um its resistance cost 0.5 dB of NF at ss_hot.
+     - sp, noise and p1db in both bands at every corner.
    * - 28
      - Once gm_bias is drawn, the bias-loop bench would still simulate the
        schematic gm_bias_break.
@@ -452,9 +456,14 @@ but twelve faults were shown.
      - The f0 rows prove the frequency, not the band state: with the banks
        in L2 state most L1 rows still pass.
      - medium
-     - Each deck prints the band state that its circuit saw, held by rows
-       at band = 0 and band = 1.
-     - Not built yet: it comes with the banks.
+     - Each deck prints the band state that its circuit saw, the lower and
+       the higher of the two bank switches' gates over VDD in its own run.
+       The banks close for L2, so rows hold the lower gate above 0.9 with
+       BAND low and the higher within 0.1 of VSS with BAND high.
+     - band_state_BENCH and band_state_BENCH_l1 for sp, noise, p1db,
+       detector, test_mode, function and the model. One recorded run with
+       the sp deck's BAND line tied low at band 1 failed band_state_sp_l1
+       while f0_sp_l1 passed (design notes, Band select).
    * - 40
      - With M1D's source on LS, LS carries 9/8 of the stack, about 5.0 mA at
        the fast, low-resistor crossing, against the 4.4 mA that LS was
