@@ -20,11 +20,11 @@ DUMMIES = 4                     # dummy gates at each end of the cascode's rows
 # sizes the schematic still trims, as in netlist/lna_core.sp: a MIM's side, a switch's W and
 # fingers, a resistor's w and l (um)
 SIZE = {
-    "XC1": 13,
-    "XCL1": 17.3,
+    "XC1": 9.5,
+    "XCL1": 13.8,
     "XCBI": 19,
-    "XCBT": 11.5,
-    "XMBI": (90, 18),
+    "XCBT": 10.5,
+    "XMBI": (180, 36),
     "XMBT": (90, 18),
     "XRBIG": (0.35, 30),
     "XRBIH": (0.35, 100),
@@ -119,7 +119,7 @@ def input_bank(core, finger, bar):
     """C1 and the input bank under the cascode, from g1 (C_B's last finger) to LS's met3 bar.
 
     C1 hangs from the bar with the bank's MIM below it. The switch sits beside C1 with its source
-    band under the bar, and the two resistors stand in a column at the right.
+    band under the bar, the hold resistor stands under the switch and the gate resistor at its right.
     """
     wire, via = core.wire, core.via
 
@@ -140,34 +140,39 @@ def input_bank(core, finger, bar):
     switch = core.place(part, left + ring[2], 117.5 - ring[3], mirror=True)
     ring = outline((None, switch))
 
-    # hold and gate resistors in one column, their rpm 0.84 clear of RX's
+    # hold resistor under the switch, folded short enough to clear the bi bus with its heads (2.28
+    # each end) and far enough right that its met3 pad clears the MIM by capm.11's 1.34 um, and
+    # the gate resistor right of the switch with its rpm 0.84 above RX's
     floor = 81.25
-    column = snap(max(ring[2] + 0.7, 78.6 + bank_side + 0.7))
-    part = folded("res_rbih", SIZE["XRBIH"], 30.6, odd=False)
-    hold = core.place(part, column, floor + part[0].bounding_box()[1][1], flip=True)
-    column = snap(box(hold, "last")[0] + PITCH)
+    bus = (bank_top - 1.0, bank_top)
+    part = folded("res_rbih", SIZE["XRBIH"], bus[0] - 1.0 - floor - 2 * 2.28, odd=False)
+    hold = core.place(part, snap(78.6 + bank_side + 1.7), floor + part[0].bounding_box()[1][1], flip=True)
+    if box(hold, "last")[2] + 0.7 > ring[2]:
+        raise ValueError("the input bank's hold resistor runs past the switch")
+    column = snap(ring[2] + 0.7)
     part = folded("res_rbig", SIZE["XRBIG"], 30.6, odd=True)
     gate = core.place(part, column, floor - part[0].bounding_box()[0][1])
     if column + 0.35 > 112.3:
-        raise ValueError("the input bank's resistors run into C4")
+        raise ValueError("the input bank's gate resistor runs into C4")
 
     # g1: both top plates from C_B's last finger
     for mim in (c1, cbi):
         x0, y0, _, y1 = box(mim, "top")
         wire(MET4, finger, y0, x0, y1)
 
-    # LS: the switch's source band and the hold resistor up to the bar
+    # LS: the switch's source band up to the bar, and the hold resistor up to the band on met4
+    # over the bi plate
     band = box(switch, "LS")
     via(MET2, MET3, *band)
     wire(MET3, 78.6 + c1_side, band[1], band[2], bar[1])
-    pad = land(core, box(hold, "last"), MET3)
-    wire(MET3, pad[0], pad[1], pad[2], bar[1])
+    pad = land(core, box(hold, "last"), MET4)
+    wire(MET4, pad[0], pad[1], pad[2], band[3])
+    via(MET3, MET4, pad[0], band[1], pad[2], band[3])
 
     # bi: the MIM's plate, widened along its top to the switch's drain band and the hold resistor
-    bus = (bank_top - 1.0, bank_top)
     pad = land(core, box(hold, "first"), MET3)
     wire(MET3, 78.6, bus[0], pad[2], bus[1])
-    wire(MET3, pad[0], bus[0], pad[2], pad[3])
+    wire(MET3, pad[0], pad[1], pad[2], bus[1])
     band = box(switch, "bi")
     via(MET2, MET3, *band)
     wire(MET3, band[0], bus[0], band[2], band[3])
@@ -306,7 +311,7 @@ def draw():
     # loads side by side, symmetric about the pair's centre line, RL_N the longer
     centre = (box(pair, "outn")[0] + box(pair, "outp")[2]) / 2
     rln = core.place(resistor("res_rln", 5.73, 3.0, SIDE), snap(centre - 0.62 - 5.73), 134.86)
-    rlp = core.place(resistor("res_rlp", 5.73, 2.4, SIDE), snap(centre + 0.62), 134.86)
+    rlp = core.place(resistor("res_rlp", 5.73, 2.45, SIDE), snap(centre + 0.62), 134.86)
 
     # RF_IN: C_B's bottom plate, the one with the larger capacitance to the substrate
     wire(MET3, 0.0, 143.6, box(cb, "bottom")[2], 144.8)

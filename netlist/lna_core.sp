@@ -19,7 +19,7 @@ XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 XCBI g1 bi sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * The switch's resistance in series with 0.73 pF loads g1 like a shunt resistor. At 90 um it
 * cost 0.5 dB of NF at ss_hot in L2, at 180 um 0.25 dB.
-XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.15 nf=36 ad=29.7 as=29.7 pd=191.88 ps=191.88
+XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.15 nf=36 ad=29.7 as=31.15 pd=191.88 ps=202.46
 * 30 kohm lets the gate follow the RF on its channel and still settles in nanoseconds
 XRBIG BANK_IN gbi VSS sky130_fd_pr__res_high_po w=0.35 l=30
 * holds the open plate at LS's DC, 100 kohm so it adds no noise at f0
