@@ -20,9 +20,9 @@ DUMMIES = 4                     # dummy gates at each end of the cascode's rows
 # sizes the schematic still trims, as in netlist/lna_core.sp: a MIM's side, a switch's W and
 # fingers, a resistor's w and l (um)
 SIZE = {
-    "XC1": 9.5,
+    "XC1": 4,
     "XCL1": 13.8,
-    "XCBI": 19,
+    "XCBI": 21,
     "XCBT": 10.5,
     "XMBI": (180, 36),
     "XMBT": (90, 18),
@@ -136,7 +136,8 @@ def input_bank(core, finger, bar):
     width, fingers = SIZE["XMBI"]
     part = mos.bank_switch(width, fingers, "LS", "bi", "gbi", "top", "bi", name="lna_bank_in_switch")
     ring = outline(part)
-    left = 78.6 + c1_side + 0.5
+    # the hold resistor under the switch sets its place once the bank's MIM outgrows C1
+    left = 78.6 + max(c1_side, bank_side - 9.5) + 0.5
     switch = core.place(part, left + ring[2], 117.5 - ring[3], mirror=True)
     ring = outline((None, switch))
 

@@ -10,14 +10,14 @@ XCB g1 RF_IN sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * first stage
 * gm/ID 15 at 3.5 mA, gm 50 mS, Cgs about 0.38 pF
 XM1 d1 g1 LS VSS sky130_fd_pr__nfet_01v8 W=576 L=0.15 nf=96 ad=95.04 as=95.04 pd=607.68 ps=607.68
-* C1 with the open bank's residue tunes the input to L1 with Lg at 10.8 nH, 0.19 pF
-* 9.5 um leaves room for the extracted 38 fF on g1
-XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+* C1 trims the L1 state: with the open bank's residue and g1's wiring it centres S11 near
+* 1.58 GHz on the extracted core at tt, where 9.5 um left it at 1.49 GHz
+XC1 g1 LS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * input bank, closed for L2
-* 0.73 pF brings the resonance down to L2
-XCBI g1 bi sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-* The switch's resistance in series with 0.73 pF loads g1 like a shunt resistor. At 90 um it
+* about 0.89 pF brings the resonance down to L2
+XCBI g1 bi sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* The switch's resistance in series with the bank loads g1 like a shunt resistor. At 90 um it
 * cost 0.5 dB of NF at ss_hot in L2, at 180 um 0.25 dB.
 XMBI bi gbi LS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.15 nf=36 ad=29.7 as=31.15 pd=191.88 ps=202.46
 * 30 kohm lets the gate follow the RF on its channel and still settles in nanoseconds
