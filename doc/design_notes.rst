@@ -1318,6 +1318,114 @@ Transmission gates weak at mid-rail at ss and -40 C
    drops 0.15 V at 8.8 uA, which gm_bias tolerates, so the gates are sized
    10/20 um and not larger.
 
+Band select
+-----------
+
+BAND low closes both banks for GPS L2 and BAND high opens them for GPS L1,
+with Lg held at 10.8 nH. The input bank (XCBI, about 0.89 pF, in series with
+the 180 um switch XMBI whose source sits on LS) lies across C1, and the tail
+bank (the 90 um lvt switch XMBT on the X side, then XCBT, 0.23 pF) across
+C_L1. mode_logic drives each switch gate through 30 kohm, and 100 kohm holds
+each open bank's inner node at its switch's DC. Unless a note names another
+run, figures are from ``signoff sim signoff/overt_balun.toml BENCH --corner
+CORNER --samples 0``, with L2 / L1 in each cell.
+
+Input switch noise at ss_hot
+   The closed switch's resistance in series with the bank loads g1 like a
+   shunt resistor. At 90 um NF at ss_hot in L2 read 4.56 dB on the
+   schematic, against 4.08 dB with no bank at all, so the switch is 180 um
+   (4.33 dB on the schematic, 4.72 dB extracted). The plan had put the
+   switch's cost below 0.1 dB. The model's split gives the switch 5.5% of
+   F - 1 at ss_hot, about 0.17 dB.
+
+Phase error at the first sizes
+   With C_L1 at its L2 size and the tail bank beside it the tail resonated
+   too low in both states, and the phase error read 10.2 / 11.8 deg at tt on
+   the schematic. C_L1 is now 13.8 um, so that with the open bank's residue
+   it resonates L1 at 1.57542 GHz, and XCBT (10.5 um) makes up the rest at
+   L2. RL_P went from l 2.4 to 2.45 um, because L2 reads high on RF_OUTP and
+   L1 high on RF_OUTN. On the extracted core the phase error then reads 0.74
+   / 0.28 deg at tt and at most 3.79 deg (ff_cold, L2).
+
+The extraction tuned the L1 state low
+   With C1 at 9.5 um the extracted wiring on g1 put the L1 state's S11
+   minimum at 1.489 GHz at tt (1.460 at ss_hot), 86 MHz below f0, where the
+   schematic had it centred. S11 still met -8 dB in the L1 band (-14.6 dB),
+   but the planted bank fault (the input bank open in L2) then read s11 at
+   -7.95 dB at tt and -8.01 dB at ss_hot, so its catch was a matter of a few
+   hundredths of a dB. C1 is now 4 um and XCBI 21 um, so the sum at L2 is
+   kept and the L1 state moves up: its minimum sits at 1.581 GHz at tt and
+   1.565 GHz at ss_hot, S11 in the L1 band reads -18.1 and -16.1 dB, and the
+   fault reads -6.24, -6.07 and -5.98 dB at tt, ss_hot and ff_cold (runs on
+   the extracted core of the working tree that became commit 5086a13, whose
+   netlist comments alone changed after the runs, and in a copy of it with
+   the patch applied for the fault). The cost is NF at ss_hot in L2, 4.72 to 4.82 dB, because
+   more of Ct now comes through the switch. The model bench with the patch
+   reads model_s11 at -6.18 dB at tt against the transistors' -6.24 dB.
+
+The p1db bench read a closed tail bank as partly open
+   At the top input levels the tail switch's gate follows X through its own
+   capacitance by about a quarter of the supply, so the extremes of the gate
+   over the record read 0.745 of VDD in L2. The p1db bench now takes each
+   record's mean gate voltage for its band state (0.99999 and 0.0010 at
+   ss_cold). The startup bench's tail gate reaches 1.14 of the supply for a
+   moment when the stack restarts, which no row holds.
+
+The model without the banks
+   Before the banks were in the model, its gain at L2 was 2.64 dB off the
+   transistors and its S11 read -7.18 dB against -16.5 dB (tt, schematic).
+   The model now takes each switch's channel conductance and capacitances
+   from its operating point and removes the bank's inner node, which leaves
+   an admittance across the bank's ends and one from each end to ground. It
+   never reads the band parameter, so a switch whose gate sits at VSS is an
+   open bank in the model too.
+
+Rows at band 0
+   A row written with ``at = {band = 0}`` makes signoff run the bench a third
+   time at each corner, beside the plain run and the band 1 run, with the
+   same figures as the plain run. The model's rows are therefore written
+   without ``at`` for L2 and with ``at = {band = 1}`` for L1.
+
+Band state in every deck
+   Each bench prints bank_gate_min and bank_gate_max, the lower and the higher
+   of the two switch gates over the supply, from its own run. Because the
+   banks close for L2, the rows hold the lower gate at 0.9 or above with
+   BAND low and the higher within 0.1 of VSS with BAND high. The plan's
+   Benches section and the design review's finding on band state give the
+   opposite thresholds, written for gates that rise with BAND. One recorded
+   run of the sp deck with its Vband line tied low, ``sp --corner tt
+   --schematic --samples 0 --at band=1`` on the circuit branch's commit
+   5bdfb5a, failed band_state_sp_l1 (1.0) while f0_sp_l1 passed at
+   1575.42 MHz. The same run read a phase error of 12.87 deg and S11 of
+   -8.58 dB. Note that ``--at band=1`` also judges the L2 row
+   band_state_sp at band 1, where it misses by design.
+
+Band switching in the function bench
+   After the last normal dwell BAND flips at 80.5 us and returns at 83 us. A
+   burst starts 0.3 us after each edge and its gain is read over its last 20
+   periods, so the gain must have settled within about 0.4 us. A burst 2 us
+   after the first edge gives the other band's steady gain. A gain below
+   18 dB or more than 1 dB from the steady gain, or a bank gate on the wrong
+   rail, counts in mode_errors. At tt on the schematic the gains after each
+   edge were within 0.02 dB of the steady ones.
+
+Drawing the banks
+   The input bank sits under the cascode in the space that C1 gave up, the
+   switch beside C1 with its LS band directly under the LS bar, so the LS
+   side of Ron is a few microns of met3. It is one row of 36 fingers, because
+   a second row would have put half its LS strips a row away from the bar.
+   The hold resistor stands under the switch and the gate resistor beside
+   it. The tail switch stands on the cascode's X bar with its drain dropping
+   onto X on met4, and XCBT's bottom plate runs to the pair's source band
+   beside C_L1 without touching C_L1's plate, so the C_L1 fault still leaves
+   the tail bank in place. The first DRC runs failed on the MIM rules
+   (capm.2b between bottom plates of different nets, capm.11 from a MIM to
+   foreign met3) and on wide-metal spacing between the switch's bands
+   (m3.3cd, m4.5ab). Each switch has its own tap ring strapped to the
+   cascode's, and both MIMs sit away from the pair. The banks carry no DC
+   current, and scripts/em_table.py still reads at least 1.00 on every DC
+   segment with the LS pin moved off C1's plate.
+
 Behavioural model
 -----------------
 
