@@ -1,8 +1,9 @@
 overt_balun datasheet
 =====================
 
-overt_balun is a low-noise amplifier for the GPS L2 band at 1.227 GHz with an
-active balun, built as a hard macro on SKY130. It takes a single-ended 50 ohm
+overt_balun is a low-noise amplifier with an active balun for GPS L2
+(1.227 GHz) or GPS L1 (1.57542 GHz), chosen by the BAND pin, built as a hard
+macro on SKY130. It takes a single-ended 50 ohm
 antenna feed through an off-chip inductor Lg and drives the mixer's input
 pair differentially, with at least 18 dB of voltage gain from one 1.8 V
 supply and 3.36 mA (tt, extracted lna_core, in the sign-off run named
@@ -756,7 +757,7 @@ reference, to be read as a current into 0.9 V.
 Layout
 ------
 
-lna_core is drawn as a hard macro of 313 by 180 um (0.056 mm2), most of it
+lna_core is drawn as a hard macro of 314 by 180 um (0.056 mm2), most of it
 MIM capacitance. mode_logic is a block of 50 by 50 um from the OpenROAD flow,
 sized by the platform's power grid rather than by its ten cells. Its worst
 setup slack is 2.67 ns at the slow corner and its worst hold slack 0.28 ns
@@ -772,14 +773,17 @@ drawn core are:
      - Metal
      - Place
    * - RF_IN
-     - met4
+     - met3
      - left edge, top
    * - IREF_M1, BIAS_EN_B, IREF_B2
      - met2
      - left edge
    * - LS
      - met3
-     - C1's bottom plate, beside M1
+     - the LS bar's left end, over M1's rows
+   * - BANK_IN, BANK_TAIL
+     - met2
+     - bottom edge, away from the RF pins
    * - X
      - met4
      - the X strap, beside C_L1

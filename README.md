@@ -1,7 +1,8 @@
 # overt_balun
 
-overt_balun is a 1.227 GHz (GPS L2) low-noise amplifier with an active balun,
-a hard macro on SKY130 at transistor level. It takes a single-ended 50 ohm
+overt_balun is a GPS low-noise amplifier with an active balun, for L2
+(1.227 GHz) or L1 (1.57542 GHz) chosen by its BAND pin, a hard macro on
+SKY130 at transistor level. It takes a single-ended 50 ohm
 antenna feed through an off-chip Lg and drives the mixer's input pair
 differentially with at least 18 dB of gain from one 1.8 V supply. The balun
 stage sits on the first stage's cascode through the choke L1, so one branch
@@ -34,8 +35,8 @@ tests, the logic testbench and the sign-off.
  EN, TEST_EN, BAND --> mode_logic --> one enable per function, one drive per bank
 ```
 
-lna_core, the amplifier from C_B to C_out with its mirror, replica and
-enable devices, is drawn (`layout/lna_core.py`, 313 by 180 um). Lg is
+lna_core, the amplifier from C_B to C_out with its mirror, replica, band
+banks and enable devices, is drawn (`layout/lna_core.py`, 314 by 180 um). Lg is
 off-chip, and Ls and L1 stay lumped beside the core. gm_bias, rf_detector
 and test_mux are schematics. mode_logic is placed and routed by the kit's
 OpenROAD flow (`flow/`), and its routed cells are simulated as transistors
@@ -53,10 +54,11 @@ gm_bias holds M1's reference low after any power-down until M2's cascode
 bias is up, so the core restarts without overshoot. The pair's gates take
 their DC from one node filtered to the supply, and the bias starts from
 1.55 V. An open ATEST is held to 5 nA and 5 mV in off and normal modes.
-Every bench takes a band parameter and prints the frequency that it ran
-at. The GPS L1 state (BAND high, two switched-capacitor banks) is not built
-yet, so the L1 rows measure the L2-tuned core at 1.57542 GHz and the ones
-that miss stand on `signoff/pending`.
+Two switched-capacitor banks in lna_core retune the input match and the
+balun's tail with the same off-chip Lg: closed for L2 with BAND low, open
+for L1 with BAND high. Every bench takes a band parameter, prints the
+frequency that it ran at and the two bank switches' gate voltages that its
+own run saw, and rows hold both in each band.
 
 ## Results
 
