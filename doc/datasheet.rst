@@ -191,7 +191,10 @@ How the figures are taken
 Gain is V(RF_OUTP - RF_OUTN) over half the source EMF, from ``.ac`` with only
 the mixer loads on the outputs. Phase error is the deviation of the output
 phase difference from 180 degrees. S11 is the worst value from 1.217 to
-1.237 GHz, seen from the source through Lg. NF comes from ``.noise`` with a
+1.237 GHz with BAND low and from 1.5652 to 1.5856 GHz with BAND high, seen
+from the source through Lg. An L1 row is the same bench run with BAND high
+at 1.57542 GHz, and every run prints the frequency that it ran at and both
+bank switches' gate voltages. NF comes from ``.noise`` with a
 noiseless source resistor, whose 290 K noise is added in the formula, and
 every other element at the corner's temperature. The stability factor mu is
 built from two ``.ac`` excitations, so no port loads the outputs. The input
