@@ -147,7 +147,7 @@ Operating conditions
    * - DC resistance of Ls
      - 0.1 ohm up to its Q-8 loss at 1.227 GHz (1.35 ohm). M1's mirror has
        its source on LS too, so the stack moves by about 0.1% over that
-       range (3.875 to 3.879 mA at ff_cold, ``.ci/run`` on a clean clone of commit 408ca7f).
+       range (3.875 to 3.879 mA at ff_cold, ``.ci/run`` on a clean clone of commit 0bc44b3).
 
 Sign-off corners
 ----------------
@@ -215,7 +215,7 @@ Performance
 
 .. written by scripts/results_table.py; do not edit by hand
 
-Each cell gives the figure with lna_core extracted and the rest schematic (bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24), then on the schematics (make schematic at commit 408ca7f, 2026-12-24, run beside the sign-off run at low priority, so its p1db and detector runs and three of its function runs reached signoff's 30-minute time-out, and those cells are blank), then the model's, from the model bench of the same sign-off run. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by. A dash is a figure that the run does not make.
+Each cell gives the figure with lna_core extracted and the rest schematic (bash .ci/run (make check) on a clean clone of commit 0bc44b3, 2026-12-25), then on the schematics (no run, because make schematic was not run on the banked core of commit 0bc44b3 (every cell is blank)), then the model's, from the model bench of the same sign-off run. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by. A dash is a figure that the run does not make.
 
 .. list-table::
    :header-rows: 1
@@ -230,241 +230,241 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - gain
      - ≥ 18
      - dB
-     - 25.57 / 26.36 / 25.72
-     - 24.94 / 25.89 / 25.14
-     - 27.73 / 28.58 / 27.92
-     - 25.24 / 25.88 / 25.32
+     - 24.97 / - / 25.14
+     - 24.04 / - / 24.26
+     - 26.97 / - / 27.19
+     - 24.84 / - / 24.94
    * - nf
      - ≤ 5
      - dB
-     - 2.834 / 2.642 / 2.868
-     - 4.303 / 3.961 / 4.343
-     - 2.224 / 2.058 / 2.251
-     - 1.9 / 1.813 / 1.932
+     - 3.099 / - / 3.146
+     - 4.816 / - / 4.874
+     - 2.478 / - / 2.525
+     - 2.022 / - / 2.066
    * - nf_typical (stretch)
      - ≤ 3.5
      - dB
-     - 2.834 / 2.642 / 2.868
+     - 3.099 / - / 3.146
      - 
      - 
      - 
    * - s11
      - ≤ -8
      - dB
-     - -13.62 / -14.59 / -13.48
-     - -11.44 / -13.58 / -11.22
-     - -14.06 / -16.57 / -13.93
-     - -13.97 / -12.86 / -13.91
+     - -14.64 / - / -14.43
+     - -12.43 / - / -12.12
+     - -14.93 / - / -14.71
+     - -14.77 / - / -14.69
    * - stability
      - ≥ 1
      - 
-     - 1.038 / 1.037
-     - 1.049 / 1.048
-     - 1.048 / 1.047
-     - 1.029 / 1.029
+     - 1.038 / -
+     - 1.05 / -
+     - 1.048 / -
+     - 1.03 / -
    * - imbalance
      - ≤ 1
      - dB
-     - 0.02782 / 0.09327 / 0.0535
-     - 0.2878 / 0.2143 / 0.2599
-     - 0.06769 / 0.1292 / 0.091
-     - 0.1927 / 0.2508 / 0.214
+     - 0.162 / - / 0.1364
+     - 0.5752 / - / 0.5488
+     - 0.1276 / - / 0.107
+     - 0.04388 / - / 0.0665
    * - phase_error
      - ≤ 8
      - deg
-     - 0.705 / 1.712 / 1.322
-     - 3.379 / 2.012 / 2.461
-     - 2.863 / 1.76 / 2.166
-     - 3.668 / 4.418 / 4.055
+     - 0.7445 / - / 1.308
+     - 3.417 / - / 2.542
+     - 2.921 / - / 2.285
+     - 3.786 / - / 4.123
    * - imbalance_mismatch
      - ≤ 1
      - dB
-     - 0.1588 (worst of 20 samples) / 0.3076 (worst of 20 samples)
+     - 0.3531 (worst of 20 samples) / -
      - 
      - 
      - 
    * - phase_error_mismatch
      - ≤ 8
      - deg
-     - 0.9434 (worst of 20 samples) / 1.83 (worst of 20 samples)
+     - 1.035 (worst of 20 samples) / -
      - 
      - 
      - 
    * - ip1db
      - ≥ -28
      - dBm
-     - -21.37 / - / -20.88
-     - -22.07 / - / -22.11
-     - -21.79 / - / -21.3
-     - -20.93 / - / -20.28
+     - -20.8 / - / -20.32
+     - -21.3 / - / -21.24
+     - -21.13 / - / -20.61
+     - -20.52 / - / -19.93
    * - detector
      - ≤ 3
      - dB
-     - 4.335e-06 / -
-     - 0.5302 / -
-     - 0.7682 / -
-     - 0.155 / -
+     - 0.01864 / -
+     - 0.5426 / -
+     - 0.741 / -
+     - 0.1391 / -
    * - test_shift
      - ≤ 0.3
      - dB
-     - 0.004169 / 0.003714
-     - 0.004656 / 0.003975
-     - 0.004889 / 0.004219
-     - 0.003809 / 0.003561
+     - 0.004179 / -
+     - 0.004671 / -
+     - 0.004897 / -
+     - 0.003815 / -
    * - power
      - ≤ 8
      - mW
-     - 6.999 / 6.999
+     - 6.999 / -
      - 
      - 
      - 
    * - function_typical
      - ≥ 18
      - dB
-     - 25.55 / -
+     - 24.94 / -
      - 
      - 
      - 
    * - function
      - ≥ 18
      - dB
-     - 25.55 / -
-     - 24.92 / -
-     - 27.71 / -
-     - 25.23 / -
+     - 24.94 / -
+     - 24.01 / -
+     - 26.95 / -
+     - 24.82 / -
    * - startup
      - ≤ 10
      - us
-     - 1.9 / 1.872
-     - 2.099 / 2.078
-     - 2.026 / 1.989
-     - 1.944 / 1.923
+     - 1.901 / -
+     - 2.101 / -
+     - 2.025 / -
+     - 1.935 / -
    * - model_agreement
      - ≤ 1
      - dB
-     - 0.1492 / -
-     - 0.1981 / -
-     - 0.1959 / -
-     - 0.0777 / -
+     - 0.1711 / -
+     - 0.2193 / -
+     - 0.2212 / -
+     - 0.0979 / -
    * - model_iip3 (stretch)
      - ≥ -18
      - dBm
-     - -11.28 / -
-     - -12.51 / -
-     - -11.7 / -
-     - -10.68 / -
+     - -10.72 / -
+     - -11.64 / -
+     - -11.01 / -
+     - -10.33 / -
    * - gain_l1
      - ≥ 18
      - dB
-     - 21.8 / 23.05 / 21.88
-     - 20.36 / 21.77 / 20.51
-     - 23.48 / 24.77 / 23.63
-     - 22.19 / 23.28 / 22.21
+     - 25.78 / - / 25.98
+     - 25.3 / - / 25.57
+     - 27.97 / - / 28.25
+     - 25.35 / - / 25.43
    * - nf_l1
      - ≤ 5
      - dB
-     - 4.797 / 4.282 / 4.891
-     - 7.228 / 6.53 / 7.348
-     - 4.107 / 3.686 / 4.191
-     - 3.075 / 2.748 / 3.152
+     - 2.431 / - / 2.476
+     - 3.586 / - / 3.655
+     - 1.791 / - / 1.818
+     - 1.689 / - / 1.73
    * - nf_typical_l1 (stretch)
      - ≤ 3.5
      - dB
-     - 4.797 / 4.282 / 4.891
+     - 2.431 / - / 2.476
      - 
      - 
      - 
    * - s11_l1
      - ≤ -8
      - dB
-     - -6.813 / -8.381 / -6.684
-     - -5.474 / -6.54 / -5.313
-     - -6.483 / -7.774 / -6.352
-     - -8.672 / -11.17 / -8.656
+     - -18.12 / - / -17.05
+     - -16.07 / - / -14.68
+     - -18.66 / - / -17.9
+     - -18.12 / - / -17.35
    * - stability_l1
      - ≥ 1
      - 
-     - 1.038 / 1.037
-     - 1.049 / 1.048
-     - 1.048 / 1.047
-     - 1.029 / 1.029
+     - 1.038 / -
+     - 1.05 / -
+     - 1.048 / -
+     - 1.03 / -
    * - imbalance_l1
      - ≤ 1
      - dB
-     - 0.1296 / 0.1796 / 0.1234
-     - 0.3744 / 0.3305 / 0.395
-     - 0.0597 / 0.09928 / 0.045
-     - 0.3685 / 0.4202 / 0.3706
+     - 0.3485 / - / 0.3663
+     - 0.1212 / - / 0.1405
+     - 0.348 / - / 0.3623
+     - 0.4649 / - / 0.4797
    * - phase_error_l1
      - ≤ 8
      - deg
-     - 14.47 / 12.83 / 13.52
-     - 22.53 / 20.45 / 21.17
-     - 17.67 / 15.97 / 16.62
-     - 9.105 / 7.777 / 8.456
+     - 0.2797 / - / 0.398
+     - 3.609 / - / 2.604
+     - 3.024 / - / 2.281
+     - 2.042 / - / 2.476
    * - imbalance_mismatch_l1
      - ≤ 1
      - dB
-     - 0.2168 (worst of 20 samples) / 0.3894 (worst of 20 samples)
+     - 0.5674 (worst of 20 samples) / -
      - 
      - 
      - 
    * - phase_error_mismatch_l1
      - ≤ 8
      - deg
-     - 14.68 (worst of 20 samples) / 13.15 (worst of 20 samples)
+     - 0.6781 (worst of 20 samples) / -
      - 
      - 
      - 
    * - ip1db_l1
      - ≥ -28
      - dBm
-     - -18.14 / -19.12 / -17.75
-     - -18.11 / -19.31 / -18.13
-     - -18.45 / -19.33 / -18.03
-     - -18.44 / -19.19 / -17.95
+     - -21.94 / - / -21.57
+     - -22.94 / - / -22.91
+     - -22.72 / - / -22.32
+     - -21.41 / - / -20.85
    * - detector_l1
      - ≤ 3
      - dB
-     - 0.0639 / 0.05023
-     - 0.5378 / 0.5699
-     - 0.7103 / 0.7234
-     - 0.05812 / 0.08518
+     - 0.09641 / -
+     - 0.6798 / -
+     - 0.6675 / -
+     - 0.07968 / -
    * - test_shift_l1
      - ≤ 0.3
      - dB
-     - 0.005156 / 0.004442
-     - 0.005998 / 0.004986
-     - 0.006251 / 0.005238
-     - 0.004462 / 0.004041
+     - 0.00516 / -
+     - 0.006067 / -
+     - 0.006301 / -
+     - 0.004435 / -
    * - function_l1
      - ≥ 18
      - dB
-     - 21.78 / 23.03
-     - 20.34 / 21.75
-     - 23.47 / 24.76
-     - 22.18 / 23.26
+     - 25.75 / -
+     - 25.24 / -
+     - 27.94 / -
+     - 25.33 / -
    * - model_agreement_l1
      - ≤ 1
      - dB
-     - 0.0864 / -
-     - 0.1444 / -
-     - 0.1491 / -
-     - 0.0196 / -
+     - 0.1994 / -
+     - 0.2666 / -
+     - 0.2783 / -
+     - 0.0871 / -
    * - s11_lower_band (stretch)
      - ≤ -8
      - dB
-     - -12.35 / -12.02
-     - -11.23 / -12.18
-     - -13.56 / -14.01
-     - -11.71 / -10.43
+     - -13.3 / -
+     - -12.13 / -
+     - -14.59 / -
+     - -12.32 / -
    * - s11_upper_band (stretch)
      - ≤ -8
      - dB
-     - -6.462 / -7.898
-     - -5.207 / -6.187
-     - -6.16 / -7.347
-     - -8.188 / -10.45
+     - -17.88 / -
+     - -15.61 / -
+     - -18.51 / -
+     - -17.83 / -
    * - logic_bench
      - ≤ 0
      - 
@@ -475,14 +475,14 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - flow_setup_slack
      - ≥ 0
      - ns
-     - 2.672 / -
+     - 2.662 / -
      - 
      - 
      - 
    * - flow_hold_slack
      - ≥ 0
      - ns
-     - 0.2781 / -
+     - 0.1519 / -
      - 
      - 
      - 
@@ -503,101 +503,101 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - bias_loop_phase_margin
      - ≥ 45
      - deg
-     - 79.86 / 79.86
-     - 73.98 / 73.98
-     - 92.45 / 92.44
-     - 85.69 / 85.69
+     - 79.86 / -
+     - 73.98 / -
+     - 92.45 / -
+     - 85.69 / -
    * - psrr
      - ≤ -13
      - dB
-     - -14.42 / -14.37
-     - -15.12 / -15.05
-     - -14.63 / -14.6
-     - -13.43 / -13.36
+     - -14.26 / -
+     - -14.97 / -
+     - -14.44 / -
+     - -13.3 / -
    * - stack_spread
      - ≤ 0.045
      - 
      - 
      - 
-     - 0.03283 (sigma/mean of 20 samples) / 0.03209 (sigma/mean of 20 samples)
+     - 0.03593 (sigma/mean of 20 samples) / -
      - 
    * - startup_low_supply
      - ≤ 10
      - us
      - 
      - 
-     - vdd=1.55: 2.44 (worst of 20 samples) / vdd=1.55: 2.367 (worst of 20 samples)
+     - vdd=1.55: 2.458 (worst of 20 samples) / -
      - 
    * - function_modes_mismatch
      - ≤ 0
      - 
      - 
      - 
-     - 0 (worst of 20 samples) / 0 (worst of 20 samples)
+     - 0 (worst of 20 samples) / -
      - 
    * - restart_peak
      - ≤ 1.3
      - 
-     - 1 / 1
-     - 1 / 1
-     - 1 / 1
-     - 1 / 1
+     - 1 / -
+     - 1 / -
+     - 1 / -
+     - 1 / -
    * - stack_low_ls_resistance
      - ≥ 2.64 and ≤ 3.96
      - mA
      - 
      - 
      - 
-     - ls_rdc=0.1: 3.879 / ls_rdc=0.1: 3.867
+     - ls_rdc=0.1: 3.879 / -
    * - power_supply_range (stretch)
      - ≤ 8
      - mW
-     - vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 / vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433
-     - vdd=1.71: 6.057; vdd=1.8: 6.43; vdd=1.89: 6.806 / vdd=1.71: 6.069; vdd=1.8: 6.443; vdd=1.89: 6.82
-     - vdd=1.71: 5.778; vdd=1.8: 6.154; vdd=1.89: 6.533 / vdd=1.71: 5.794; vdd=1.8: 6.171; vdd=1.89: 6.551
-     - vdd=1.71: 7.353; vdd=1.8: 7.897; vdd=1.89: 8.447 / vdd=1.71: 7.332; vdd=1.8: 7.875; vdd=1.89: 8.423
+     - vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 / -
+     - vdd=1.71: 6.057; vdd=1.8: 6.43; vdd=1.89: 6.805 / -
+     - vdd=1.71: 5.778; vdd=1.8: 6.154; vdd=1.89: 6.533 / -
+     - vdd=1.71: 7.353; vdd=1.8: 7.897; vdd=1.89: 8.447 / -
    * - f0_sp_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
    * - f0_noise_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
    * - f0_p1db_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
    * - f0_detector_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
    * - f0_test_mode_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
    * - f0_function_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
-     - 1575.42 / 1575.42
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
+     - 1575.42 / -
    * - f0_model_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
@@ -605,6 +605,118 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
      - 1575.42 / -
      - 1575.42 / -
      - 1575.42 / -
+   * - model_s11
+     - ≤ -8
+     - dB
+     - -14.43 / -
+     - -12.12 / -
+     - -14.71 / -
+     - -14.69 / -
+   * - model_s11_l1
+     - ≤ -8
+     - dB
+     - -17.05 / -
+     - -14.68 / -
+     - -17.9 / -
+     - -17.35 / -
+   * - band_state_model
+     - ≥ 0.9
+     - 
+     - 1 / -
+     - 1 / -
+     - 1 / -
+     - 1 / -
+   * - band_state_model_l1
+     - ≥ -0.1 and ≤ 0.1
+     - 
+     - 0 / -
+     - 0 / -
+     - 0 / -
+     - 0 / -
+   * - band_state_sp
+     - ≥ 0.9
+     - 
+     - 1 / -
+     - 1 / -
+     - 1 / -
+     - 1 / -
+   * - band_state_sp_l1
+     - ≥ -0.1 and ≤ 0.1
+     - 
+     - 2.59e-09 / -
+     - 6.679e-09 / -
+     - 1.864e-09 / -
+     - 2.64e-09 / -
+   * - band_state_noise
+     - ≥ 0.9
+     - 
+     - 1 / -
+     - 1 / -
+     - 1 / -
+     - 1 / -
+   * - band_state_noise_l1
+     - ≥ -0.1 and ≤ 0.1
+     - 
+     - 2.59e-09 / -
+     - 6.679e-09 / -
+     - 1.864e-09 / -
+     - 2.64e-09 / -
+   * - band_state_p1db
+     - ≥ 0.9
+     - 
+     - 0.9999 / -
+     - 0.9999 / -
+     - 0.9997 / -
+     - 0.9998 / -
+   * - band_state_p1db_l1
+     - ≥ -0.1 and ≤ 0.1
+     - 
+     - 0.0012 / -
+     - 0.0003342 / -
+     - 0.0007937 / -
+     - 0.002817 / -
+   * - band_state_detector
+     - ≥ 0.9
+     - 
+     - 0.9769 / -
+     - 0.9769 / -
+     - 0.9742 / -
+     - 0.9777 / -
+   * - band_state_detector_l1
+     - ≥ -0.1 and ≤ 0.1
+     - 
+     - 0.01227 / -
+     - 0.01277 / -
+     - 0.0137 / -
+     - 0.0116 / -
+   * - band_state_test_mode
+     - ≥ 0.9
+     - 
+     - 1 / -
+     - 1 / -
+     - 1 / -
+     - 1 / -
+   * - band_state_test_mode_l1
+     - ≥ -0.1 and ≤ 0.1
+     - 
+     - 2.59e-09 / -
+     - 6.679e-09 / -
+     - 1.864e-09 / -
+     - 2.64e-09 / -
+   * - band_state_function
+     - ≥ 0.9
+     - 
+     - 0.9927 / -
+     - 0.9927 / -
+     - 0.9919 / -
+     - 0.9929 / -
+   * - band_state_function_l1
+     - ≥ -0.1 and ≤ 0.1
+     - 
+     - 0.00395 / -
+     - 0.004135 / -
+     - 0.004379 / -
+     - 0.003726 / -
 
 .. results end
 
@@ -616,7 +728,7 @@ and X follow VDD. The pair's gates take their DC from one node filtered to
 the supply, so ripple reaches both gates alike. The table gives the worst
 gain from the supply to V(RF_OUTP - RF_OUTN) from 1 to 100 MHz with the
 mixer loads in place, and the worst gain from the supply to S and to X, all
-from the psrr bench with lna_core extracted (``.ci/run`` on a clean clone of commit 408ca7f). The project holds the differential figure at -13 dB or better at
+from the psrr bench with lna_core extracted (``.ci/run`` on a clean clone of commit 0bc44b3), with BAND low. The project holds the differential figure at -13 dB or better at
 every corner.
 
 .. list-table::
@@ -628,62 +740,65 @@ every corner.
      - S (dB)
      - X (dB)
    * - tt
-     - -14.4
+     - -14.3
      - 60
      - -12.4
      - -12.2
    * - ss_hot
-     - -15.1
-     - 46
+     - -15.0
+     - 48
      - -14.4
      - -14.1
    * - ss_cold
-     - -14.6
+     - -14.4
      - 48
      - -13.7
      - -13.0
    * - ff_cold
-     - -13.4
-     - 72
+     - -13.3
+     - 76
      - -10.4
      - -10.3
 
 The stack current is 3.36 mA at tt, 3.06 mA at ss_hot, 2.92 mA at ss_cold
-and 3.87 mA at ff_cold. Over 20 mismatch samples at ss_cold its spread is
-3.3% of the mean (the project holds it at 4.5%), and every sample stays in
-the function bench's window of 2.64 to 3.96 mA. The bias starts from a
-supply of 1.55 V at ss_cold and settles in 2.23 to 2.44 us in each of 20 mismatch
-samples, and from the nominal supply in 1.90 to 2.10 us at the four
-corners. After EN-low pulses of 20 ns, 100 ns, 500 ns and 2 us with VDD up,
-the stack never exceeds its settled value by more than 0.02% (restart_peak
-1.0001 at every corner), because gm_bias holds M1's reference low until
-M2's cascode bias is up. The pair's gate node comes back within 5 mV of its
-settled value 1.91 to 3.37 us after EN. All from ``.ci/run`` on a clean clone of commit 408ca7f.
+and 3.87 mA at ff_cold, the same in both bands because the banks carry no
+DC. Over 20 mismatch samples at ss_cold its spread is 3.6% of the mean
+(the project holds it at 4.5%), and every sample stays in the function
+bench's window of 2.64 to 3.96 mA. The bias starts from a supply of 1.55 V
+at ss_cold and settles in 2.26 to 2.46 us in each of 20 mismatch samples,
+and from the nominal supply in 1.90 to 2.10 us at the four corners. After
+EN-low pulses of 20 ns, 100 ns, 500 ns and 2 us with VDD up, the stack
+never exceeds its settled value by more than 0.02% (restart_peak 1.0001 at
+every corner), because gm_bias holds M1's reference low until M2's cascode
+bias is up. The pair's gate node comes back within 5 mV of its settled
+value 1.88 to 3.36 us after EN. A change of BAND moves only the two bank
+switch gates, and the gain read 0.3 us after each edge lies within 0.02 dB
+of the new band's steady gain (function bench). All from ``.ci/run`` on a clean clone of commit 0bc44b3.
 
 Curves
 ------
 
-Each figure names the run that made its data on its face. Gain and S11,
-compression, imbalance and phase error, and the drawn core come from the
-sign-off run of ``.ci/run`` on a clean clone of commit 408ca7f, and the
-model's curves from the model's records (``make model-records``) of that
-run. NF, the
+Each figure names the run that made its data on its face. Gain and S11 in
+both band states, compression, imbalance and phase error (BAND low), and
+the drawn core come from the sign-off run of ``.ci/run`` on a clean clone of commit 0bc44b3, and the model's
+curves from the model's records (``make model-records``) of that run. NF, the
 detector's transfer curve and the start-up come from ``make curves`` on a
 clean clone of commit 056cf84, which runs sweeps of its own outside CI
-(22 minutes). They show the core before the last two rounds of repairs
-(the mirror, the filtered gate bias, the start-up, the restart hold and the
-resized reference), and were not run again, so the performance table above
-is the reference for those figures. The sign-off run's S-parameter sweep has
+(22 minutes). They show the L2 core before the last three rounds of
+changes (the mirror, the filtered gate bias, the start-up, the restart
+hold, the resized reference and the band banks), and were not run again, so
+the performance table above is the reference for those figures. The sign-off run's S-parameter sweep has
 40 points a decade, so the balance figure marks the simulated points and
 draws a spline between them.
 
 In the performance table the model's entry in the ip1db rows is its IIP3
 less 9.6 dB, the rule for a memoryless cubic, and not a compression figure
-of its own. In the sign-off run of commit 408ca7f it reads -0.03 to
-0.64 dB above the extracted p1db row (0.49, -0.03, 0.50 and 0.64 dB at tt,
-ss_hot, ss_cold and ff_cold). The model's NF in the nf rows is its closed
-form from each source's density, 0.03 to 0.04 dB above the noise bench on
-the extracted core in that run. model_iip3 is the model's own figure and is never measured on
+of its own. In the sign-off run of commit 0bc44b3 it reads 0.03 to
+0.59 dB above the extracted p1db row (0.48, 0.06, 0.52 and 0.59 dB at tt,
+ss_hot, ss_cold and ff_cold with BAND low, and 0.37, 0.03, 0.41 and
+0.57 dB with BAND high). The model's NF in the nf rows is its closed form
+from each source's density, 0.03 to 0.07 dB above the noise bench on the
+extracted core in that run. model_iip3 is the model's own figure and is never measured on
 the transistors. The transistors' IIP3 from a two-tone transient at tt
 (tones of -40 dBm at 1226 and 1228 MHz, ``make two-tone`` at commit 647a742,
 before the last two rounds of repairs) was -11.23 dBm as the mean of its two
@@ -691,10 +806,11 @@ sides. The reduction now reports the lower side, and ``make two-tone`` was
 not run again.
 
 The model's detector record uses the conversion constant fixed at tt. In
-the records of the sign-off run of commit 408ca7f its fall from -45 to
--35 dBm differs from the detector bench's by +0.11, +0.68, -0.61 and
--0.11 dB at tt, ss_hot, ss_cold and ff_cold, which is the constant's own
-drift over the corners.
+the records of the sign-off run of commit 0bc44b3 its fall from -45 to
+-35 dBm differs from the detector bench's by +0.16, +0.72, -0.55 and
+-0.07 dB at tt, ss_hot, ss_cold and ff_cold with BAND low, and by +0.25,
++0.89, -0.44 and -0.03 dB with BAND high, which is the constant's own drift
+over the corners.
 
 .. image:: gain_s11.png
 
@@ -727,7 +843,7 @@ turns the output peak per EMF peak into gain per half EMF.
 
 .. written by scripts/results_table.py; do not edit by hand
 
-As an example, the detector bench at tt (bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24) read these values:
+As an example, the detector bench at tt (bash .ci/run (make check) on a clean clone of commit 0bc44b3, 2026-12-25) read these values:
 
 .. list-table::
    :header-rows: 1
@@ -735,11 +851,11 @@ As an example, the detector bench at tt (bash .ci/run (make check) on a clean cl
    * - Quantity
      - Value
    * - ATEST at -45 dBm
-     - 426.037 mV
+     - 426.112 mV
    * - ATEST at -35 dBm
-     - 421.165 mV
+     - 421.891 mV
    * - difference
-     - 4.873 mV
+     - 4.221 mV
    * - A(-45 dBm), EMF peak of 50 ohm at -45 dBm
      - 3.557 mV
    * - A(-35 dBm)
@@ -749,7 +865,7 @@ As an example, the detector bench at tt (bash .ci/run (make check) on a clean cl
    * - k
      - 0.47506 V/V^2
 
-The ratio is 4.873e-3 / (0.47506 x 1.1384e-04) = 90.1, or 19.55 dB, and the reported gain is 25.57 dB. The gain simulated in ``.ac`` in the same run is 25.57 dB.
+The ratio is 4.221e-3 / (0.47506 x 1.1384e-04) = 78.0, or 18.92 dB, and the reported gain is 24.94 dB. The gain simulated in ``.ac`` in the same run is 24.96 dB.
 
 .. example end
 
@@ -762,11 +878,10 @@ Layout
 
 lna_core is drawn as a hard macro of 314 by 180 um (0.056 mm2), most of it
 MIM capacitance. mode_logic is a block of 50 by 50 um from the OpenROAD flow,
-sized by the platform's power grid rather than by its ten cells. Its worst
-setup slack is 2.67 ns at the slow corner and its worst hold slack 0.28 ns
-at the fast corner, against a 10 ns virtual control clock with a 5% derate,
-with no routing, antenna or unrouted-net violation (``.ci/run`` on a clean
-clone of commit 056cf84). Ls, L1 and Lg are not part of the layout. The pins of the
+sized by the platform's power grid rather than by its twelve cells. Its worst
+setup slack is 2.66 ns and its worst hold slack 0.15 ns over the slow and
+fast corners, against a 10 ns virtual control clock with a 5% derate,
+with no routing, antenna or unrouted-net violation (``.ci/run`` on a clean clone of commit 0bc44b3). Ls, L1 and Lg are not part of the layout. The pins of the
 drawn core are:
 
 .. list-table::

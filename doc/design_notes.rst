@@ -1409,6 +1409,15 @@ Band switching in the function bench
    rail, counts in mode_errors. At tt on the schematic the gains after each
    edge were within 0.02 dB of the steady ones.
 
+The function bench's run time
+   The band switching adds 3.5 us with three more bursts, each with a
+   breakpoint every fortieth of a period, and a function run now takes
+   about 9 minutes of one core. The clean-clone ``.ci/run`` of commit
+   0bc44b3 took 99 minutes of wall time on 8 cores with nothing else
+   running (overt_balun's spec check 5261 s, its faults 346 s), against 68
+   minutes for commit 408ca7f. The 20 mismatch samples of the function
+   bench at ss_cold are the largest share.
+
 Drawing the banks
    The input bank sits under the cascode in the space that C1 gave up, the
    switch beside C1 with its LS band directly under the LS bar, so the LS

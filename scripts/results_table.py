@@ -100,7 +100,7 @@ def rows_table(rows, values, netlists, drawn, caption, schematic=False):
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row, (label, bound, unit, upper) in rows.items():
         if row not in values:
-            missing = "not run by make schematic" if schematic else "not measured, see signoff/pending"
+            missing = "not run on the schematics" if schematic else "not measured, see signoff/pending"
             lines.append(f"| {label} | {bound} | " + " | ".join([""] * len(CORNERS)) + f" | {unit} | {missing} |")
             continue
         unknown = set(values[row]) - set(CORNERS)

@@ -75,57 +75,57 @@ and the routing, antenna and unrouted-net count, from the OpenROAD flow that
 
 <!-- results start -->
 <!-- written by scripts/results_table.py; do not edit by hand -->
-Whole macro, from bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by.
+Whole macro, from bash .ci/run (make check) on a clean clone of commit 0bc44b3, 2026-12-25. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Netlists |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 18 | 25.57 | 24.94 | 27.73 | 25.24 | dB | lna_core extracted, the rest schematic |
-| nf | ≤ 5 | 2.834 | 4.303 | 2.224 | 1.9 | dB | lna_core extracted, the rest schematic |
-| nf_typical (stretch) | ≤ 3.5 | 2.834 |  |  |  | dB | lna_core extracted, the rest schematic |
-| s11 | ≤ -8 | -13.62 | -11.44 | -14.06 | -13.97 | dB | lna_core extracted, the rest schematic |
-| stability | ≥ 1 | 1.038 | 1.049 | 1.048 | 1.029 |  | lna_core extracted, the rest schematic |
-| imbalance | ≤ 1 | 0.02782 | 0.2878 | 0.06769 | 0.1927 | dB | lna_core extracted, the rest schematic |
-| phase_error | ≤ 8 | 0.705 | 3.379 | 2.863 | 3.668 | deg | lna_core extracted, the rest schematic |
-| imbalance_mismatch | ≤ 1 | 0.1588 (worst of 20 samples) |  |  |  | dB | lna_core extracted, the rest schematic |
-| phase_error_mismatch | ≤ 8 | 0.9434 (worst of 20 samples) |  |  |  | deg | lna_core extracted, the rest schematic |
-| ip1db | ≥ -28 | -21.37 | -22.07 | -21.79 | -20.93 | dBm | lna_core extracted, the rest schematic |
-| detector | ≤ 3 | 4.335e-06 | 0.5302 | 0.7682 | 0.155 | dB | lna_core extracted, the rest schematic |
-| test_shift | ≤ 0.3 | 0.004169 | 0.004656 | 0.004889 | 0.003809 | dB | lna_core extracted, the rest schematic |
+| gain | ≥ 18 | 24.97 | 24.04 | 26.97 | 24.84 | dB | lna_core extracted, the rest schematic |
+| nf | ≤ 5 | 3.099 | 4.816 | 2.478 | 2.022 | dB | lna_core extracted, the rest schematic |
+| nf_typical (stretch) | ≤ 3.5 | 3.099 |  |  |  | dB | lna_core extracted, the rest schematic |
+| s11 | ≤ -8 | -14.64 | -12.43 | -14.93 | -14.77 | dB | lna_core extracted, the rest schematic |
+| stability | ≥ 1 | 1.038 | 1.05 | 1.048 | 1.03 |  | lna_core extracted, the rest schematic |
+| imbalance | ≤ 1 | 0.162 | 0.5752 | 0.1276 | 0.04388 | dB | lna_core extracted, the rest schematic |
+| phase_error | ≤ 8 | 0.7445 | 3.417 | 2.921 | 3.786 | deg | lna_core extracted, the rest schematic |
+| imbalance_mismatch | ≤ 1 | 0.3531 (worst of 20 samples) |  |  |  | dB | lna_core extracted, the rest schematic |
+| phase_error_mismatch | ≤ 8 | 1.035 (worst of 20 samples) |  |  |  | deg | lna_core extracted, the rest schematic |
+| ip1db | ≥ -28 | -20.8 | -21.3 | -21.13 | -20.52 | dBm | lna_core extracted, the rest schematic |
+| detector | ≤ 3 | 0.01864 | 0.5426 | 0.741 | 0.1391 | dB | lna_core extracted, the rest schematic |
+| test_shift | ≤ 0.3 | 0.004179 | 0.004671 | 0.004897 | 0.003815 | dB | lna_core extracted, the rest schematic |
 | power | ≤ 8 | 6.999 |  |  |  | mW | lna_core extracted, the rest schematic |
-| function_typical | ≥ 18 | 25.55 |  |  |  | dB | lna_core extracted, the rest schematic |
-| function | ≥ 18 | 25.55 | 24.92 | 27.71 | 25.23 | dB | lna_core extracted, the rest schematic |
-| startup | ≤ 10 | 1.9 | 2.099 | 2.026 | 1.944 | us | lna_core extracted, the rest schematic |
-| model_agreement | ≤ 1 | 0.1492 | 0.1981 | 0.1959 | 0.0777 | dB | the model, against the macro with lna_core extracted |
-| model_iip3 (stretch) | ≥ -18 | -11.28 | -12.51 | -11.7 | -10.68 | dBm | the model alone |
-| gain_l1 | ≥ 18 | 21.8 | 20.36 | 23.48 | 22.19 | dB | lna_core extracted, the rest schematic |
-| nf_l1 | ≤ 5 | 4.797 | 7.228 | 4.107 | 3.075 | dB | lna_core extracted, the rest schematic |
-| nf_typical_l1 (stretch) | ≤ 3.5 | 4.797 |  |  |  | dB | lna_core extracted, the rest schematic |
-| s11_l1 | ≤ -8 | -6.813 | -5.474 | -6.483 | -8.672 | dB | lna_core extracted, the rest schematic |
-| stability_l1 | ≥ 1 | 1.038 | 1.049 | 1.048 | 1.029 |  | lna_core extracted, the rest schematic |
-| imbalance_l1 | ≤ 1 | 0.1296 | 0.3744 | 0.0597 | 0.3685 | dB | lna_core extracted, the rest schematic |
-| phase_error_l1 | ≤ 8 | 14.47 | 22.53 | 17.67 | 9.105 | deg | lna_core extracted, the rest schematic |
-| imbalance_mismatch_l1 | ≤ 1 | 0.2168 (worst of 20 samples) |  |  |  | dB | lna_core extracted, the rest schematic |
-| phase_error_mismatch_l1 | ≤ 8 | 14.68 (worst of 20 samples) |  |  |  | deg | lna_core extracted, the rest schematic |
-| ip1db_l1 | ≥ -28 | -18.14 | -18.11 | -18.45 | -18.44 | dBm | lna_core extracted, the rest schematic |
-| detector_l1 | ≤ 3 | 0.0639 | 0.5378 | 0.7103 | 0.05812 | dB | lna_core extracted, the rest schematic |
-| test_shift_l1 | ≤ 0.3 | 0.005156 | 0.005998 | 0.006251 | 0.004462 | dB | lna_core extracted, the rest schematic |
-| function_l1 | ≥ 18 | 21.78 | 20.34 | 23.47 | 22.18 | dB | lna_core extracted, the rest schematic |
-| model_agreement_l1 | ≤ 1 | 0.0864 | 0.1444 | 0.1491 | 0.0196 | dB | the model, against the macro with lna_core extracted |
-| s11_lower_band (stretch) | ≤ -8 | -12.35 | -11.23 | -13.56 | -11.71 | dB | lna_core extracted, the rest schematic |
-| s11_upper_band (stretch) | ≤ -8 | -6.462 | -5.207 | -6.16 | -8.188 | dB | lna_core extracted, the rest schematic |
+| function_typical | ≥ 18 | 24.94 |  |  |  | dB | lna_core extracted, the rest schematic |
+| function | ≥ 18 | 24.94 | 24.01 | 26.95 | 24.82 | dB | lna_core extracted, the rest schematic |
+| startup | ≤ 10 | 1.901 | 2.101 | 2.025 | 1.935 | us | lna_core extracted, the rest schematic |
+| model_agreement | ≤ 1 | 0.1711 | 0.2193 | 0.2212 | 0.0979 | dB | the model, against the macro with lna_core extracted |
+| model_iip3 (stretch) | ≥ -18 | -10.72 | -11.64 | -11.01 | -10.33 | dBm | the model alone |
+| gain_l1 | ≥ 18 | 25.78 | 25.3 | 27.97 | 25.35 | dB | lna_core extracted, the rest schematic |
+| nf_l1 | ≤ 5 | 2.431 | 3.586 | 1.791 | 1.689 | dB | lna_core extracted, the rest schematic |
+| nf_typical_l1 (stretch) | ≤ 3.5 | 2.431 |  |  |  | dB | lna_core extracted, the rest schematic |
+| s11_l1 | ≤ -8 | -18.12 | -16.07 | -18.66 | -18.12 | dB | lna_core extracted, the rest schematic |
+| stability_l1 | ≥ 1 | 1.038 | 1.05 | 1.048 | 1.03 |  | lna_core extracted, the rest schematic |
+| imbalance_l1 | ≤ 1 | 0.3485 | 0.1212 | 0.348 | 0.4649 | dB | lna_core extracted, the rest schematic |
+| phase_error_l1 | ≤ 8 | 0.2797 | 3.609 | 3.024 | 2.042 | deg | lna_core extracted, the rest schematic |
+| imbalance_mismatch_l1 | ≤ 1 | 0.5674 (worst of 20 samples) |  |  |  | dB | lna_core extracted, the rest schematic |
+| phase_error_mismatch_l1 | ≤ 8 | 0.6781 (worst of 20 samples) |  |  |  | deg | lna_core extracted, the rest schematic |
+| ip1db_l1 | ≥ -28 | -21.94 | -22.94 | -22.72 | -21.41 | dBm | lna_core extracted, the rest schematic |
+| detector_l1 | ≤ 3 | 0.09641 | 0.6798 | 0.6675 | 0.07968 | dB | lna_core extracted, the rest schematic |
+| test_shift_l1 | ≤ 0.3 | 0.00516 | 0.006067 | 0.006301 | 0.004435 | dB | lna_core extracted, the rest schematic |
+| function_l1 | ≥ 18 | 25.75 | 25.24 | 27.94 | 25.33 | dB | lna_core extracted, the rest schematic |
+| model_agreement_l1 | ≤ 1 | 0.1994 | 0.2666 | 0.2783 | 0.0871 | dB | the model, against the macro with lna_core extracted |
+| s11_lower_band (stretch) | ≤ -8 | -13.3 | -12.13 | -14.59 | -12.32 | dB | lna_core extracted, the rest schematic |
+| s11_upper_band (stretch) | ≤ -8 | -17.88 | -15.61 | -18.51 | -17.83 | dB | lna_core extracted, the rest schematic |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | RTL, mapped and routed cells in Icarus |
-| flow_setup_slack | ≥ 0 | 2.672 |  |  |  | ns | mode_logic routed by the OpenROAD flow |
-| flow_hold_slack | ≥ 0 | 0.2781 |  |  |  | ns | mode_logic routed by the OpenROAD flow |
+| flow_setup_slack | ≥ 0 | 2.662 |  |  |  | ns | mode_logic routed by the OpenROAD flow |
+| flow_hold_slack | ≥ 0 | 0.1519 |  |  |  | ns | mode_logic routed by the OpenROAD flow |
 | flow_violations | ≤ 0 | 0 |  |  |  |  | mode_logic routed by the OpenROAD flow |
 | function_modes | ≤ 0 | 0 | 0 | 0 | 0 |  | lna_core extracted, the rest schematic |
 | bias_loop_phase_margin | ≥ 45 | 79.86 | 73.98 | 92.45 | 85.69 | deg | lna_core extracted, the rest schematic |
-| psrr | ≤ -13 | -14.42 | -15.12 | -14.63 | -13.43 | dB | lna_core extracted, the rest schematic |
-| stack_spread | ≤ 0.045 |  |  | 0.03283 (sigma/mean of 20 samples) |  |  | lna_core extracted, the rest schematic |
-| startup_low_supply | ≤ 10 |  |  | vdd=1.55: 2.44 (worst of 20 samples) |  | us | lna_core extracted, the rest schematic |
+| psrr | ≤ -13 | -14.26 | -14.97 | -14.44 | -13.3 | dB | lna_core extracted, the rest schematic |
+| stack_spread | ≤ 0.045 |  |  | 0.03593 (sigma/mean of 20 samples) |  |  | lna_core extracted, the rest schematic |
+| startup_low_supply | ≤ 10 |  |  | vdd=1.55: 2.458 (worst of 20 samples) |  | us | lna_core extracted, the rest schematic |
 | function_modes_mismatch | ≤ 0 |  |  | 0 (worst of 20 samples) |  |  | lna_core extracted, the rest schematic |
 | restart_peak | ≤ 1.3 | 1 | 1 | 1 | 1 |  | lna_core extracted, the rest schematic |
 | stack_low_ls_resistance | ≥ 2.64 and ≤ 3.96 |  |  |  | ls_rdc=0.1: 3.879 | mA | lna_core extracted, the rest schematic |
-| power_supply_range (stretch) | ≤ 8 | vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 | vdd=1.71: 6.057; vdd=1.8: 6.43; vdd=1.89: 6.806 | vdd=1.71: 5.778; vdd=1.8: 6.154; vdd=1.89: 6.533 | vdd=1.71: 7.353; vdd=1.8: 7.897; vdd=1.89: 8.447 | mW | lna_core extracted, the rest schematic |
+| power_supply_range (stretch) | ≤ 8 | vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 | vdd=1.71: 6.057; vdd=1.8: 6.43; vdd=1.89: 6.805 | vdd=1.71: 5.778; vdd=1.8: 6.154; vdd=1.89: 6.533 | vdd=1.71: 7.353; vdd=1.8: 7.897; vdd=1.89: 8.447 | mW | lna_core extracted, the rest schematic |
 | f0_sp_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
 | f0_noise_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
 | f0_p1db_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
@@ -133,71 +133,103 @@ Whole macro, from bash .ci/run (make check) on a clean clone of commit 408ca7f, 
 | f0_test_mode_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
 | f0_function_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
 | f0_model_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | lna_core extracted, the rest schematic |
+| model_s11 | ≤ -8 | -14.43 | -12.12 | -14.71 | -14.69 | dB | the model, against the macro with lna_core extracted |
+| model_s11_l1 | ≤ -8 | -17.05 | -14.68 | -17.9 | -17.35 | dB | the model, against the macro with lna_core extracted |
+| band_state_model | ≥ 0.9 | 1 | 1 | 1 | 1 |  | lna_core extracted, the rest schematic |
+| band_state_model_l1 | ≥ -0.1 and ≤ 0.1 | 0 | 0 | 0 | 0 |  | lna_core extracted, the rest schematic |
+| band_state_sp | ≥ 0.9 | 1 | 1 | 1 | 1 |  | lna_core extracted, the rest schematic |
+| band_state_sp_l1 | ≥ -0.1 and ≤ 0.1 | 2.59e-09 | 6.679e-09 | 1.864e-09 | 2.64e-09 |  | lna_core extracted, the rest schematic |
+| band_state_noise | ≥ 0.9 | 1 | 1 | 1 | 1 |  | lna_core extracted, the rest schematic |
+| band_state_noise_l1 | ≥ -0.1 and ≤ 0.1 | 2.59e-09 | 6.679e-09 | 1.864e-09 | 2.64e-09 |  | lna_core extracted, the rest schematic |
+| band_state_p1db | ≥ 0.9 | 0.9999 | 0.9999 | 0.9997 | 0.9998 |  | lna_core extracted, the rest schematic |
+| band_state_p1db_l1 | ≥ -0.1 and ≤ 0.1 | 0.0012 | 0.0003342 | 0.0007937 | 0.002817 |  | lna_core extracted, the rest schematic |
+| band_state_detector | ≥ 0.9 | 0.9769 | 0.9769 | 0.9742 | 0.9777 |  | lna_core extracted, the rest schematic |
+| band_state_detector_l1 | ≥ -0.1 and ≤ 0.1 | 0.01227 | 0.01277 | 0.0137 | 0.0116 |  | lna_core extracted, the rest schematic |
+| band_state_test_mode | ≥ 0.9 | 1 | 1 | 1 | 1 |  | lna_core extracted, the rest schematic |
+| band_state_test_mode_l1 | ≥ -0.1 and ≤ 0.1 | 2.59e-09 | 6.679e-09 | 1.864e-09 | 2.64e-09 |  | lna_core extracted, the rest schematic |
+| band_state_function | ≥ 0.9 | 0.9927 | 0.9927 | 0.9919 | 0.9929 |  | lna_core extracted, the rest schematic |
+| band_state_function_l1 | ≥ -0.1 and ≤ 0.1 | 0.00395 | 0.004135 | 0.004379 | 0.003726 |  | lna_core extracted, the rest schematic |
 
-The lna_core configuration, from bash .ci/run (make check) on a clean clone of commit 408ca7f, 2026-12-24. Its gain row runs the whole-macro sp bench with lna_core drawn and extracted and the other blocks schematic.
+The lna_core configuration, from bash .ci/run (make check) on a clean clone of commit 0bc44b3, 2026-12-25. Its gain row runs the whole-macro sp bench with lna_core drawn and extracted and the other blocks schematic.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Netlists |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 18 | 25.57 | 24.94 | 27.73 | 25.24 | dB | lna_core extracted, the rest schematic |
+| gain | ≥ 18 | 24.97 | 24.04 | 26.97 | 24.84 | dB | lna_core extracted, the rest schematic |
 
-Whole macro on the schematics, from make schematic at commit 408ca7f, 2026-12-24, run beside the sign-off run at low priority, so its p1db and detector runs and three of its function runs reached signoff's 30-minute time-out, and those cells are blank.
+Whole macro on the schematics, from no run, because make schematic was not run on the banked core of commit 0bc44b3 (every cell is blank).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Netlists |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 18 | 26.36 | 25.89 | 28.58 | 25.88 | dB | every block schematic |
-| nf | ≤ 5 | 2.642 | 3.961 | 2.058 | 1.813 | dB | every block schematic |
-| nf_typical (stretch) | ≤ 3.5 | 2.642 |  |  |  | dB | every block schematic |
-| s11 | ≤ -8 | -14.59 | -13.58 | -16.57 | -12.86 | dB | every block schematic |
-| stability | ≥ 1 | 1.037 | 1.048 | 1.047 | 1.029 |  | every block schematic |
-| imbalance | ≤ 1 | 0.09327 | 0.2143 | 0.1292 | 0.2508 | dB | every block schematic |
-| phase_error | ≤ 8 | 1.712 | 2.012 | 1.76 | 4.418 | deg | every block schematic |
-| imbalance_mismatch | ≤ 1 | 0.3076 (worst of 20 samples) |  |  |  | dB | every block schematic |
-| phase_error_mismatch | ≤ 8 | 1.83 (worst of 20 samples) |  |  |  | deg | every block schematic |
+| gain | ≥ 18 |  |  |  |  | dB | not run by make schematic |
+| nf | ≤ 5 |  |  |  |  | dB | not run by make schematic |
+| nf_typical (stretch) | ≤ 3.5 |  |  |  |  | dB | not run by make schematic |
+| s11 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
+| stability | ≥ 1 |  |  |  |  |  | not run by make schematic |
+| imbalance | ≤ 1 |  |  |  |  | dB | not run by make schematic |
+| phase_error | ≤ 8 |  |  |  |  | deg | not run by make schematic |
+| imbalance_mismatch | ≤ 1 |  |  |  |  | dB | not run by make schematic |
+| phase_error_mismatch | ≤ 8 |  |  |  |  | deg | not run by make schematic |
 | ip1db | ≥ -28 |  |  |  |  | dBm | not run by make schematic |
 | detector | ≤ 3 |  |  |  |  | dB | not run by make schematic |
-| test_shift | ≤ 0.3 | 0.003714 | 0.003975 | 0.004219 | 0.003561 | dB | every block schematic |
-| power | ≤ 8 | 6.999 |  |  |  | mW | every block schematic |
+| test_shift | ≤ 0.3 |  |  |  |  | dB | not run by make schematic |
+| power | ≤ 8 |  |  |  |  | mW | not run by make schematic |
 | function_typical | ≥ 18 |  |  |  |  | dB | not run by make schematic |
 | function | ≥ 18 |  |  |  |  | dB | not run by make schematic |
-| startup | ≤ 10 | 1.872 | 2.078 | 1.989 | 1.923 | us | every block schematic |
+| startup | ≤ 10 |  |  |  |  | us | not run by make schematic |
 | model_agreement | ≤ 1 |  |  |  |  | dB | not run by make schematic |
 | model_iip3 (stretch) | ≥ -18 |  |  |  |  | dBm | not run by make schematic |
-| gain_l1 | ≥ 18 | 23.05 | 21.77 | 24.77 | 23.28 | dB | every block schematic |
-| nf_l1 | ≤ 5 | 4.282 | 6.53 | 3.686 | 2.748 | dB | every block schematic |
-| nf_typical_l1 (stretch) | ≤ 3.5 | 4.282 |  |  |  | dB | every block schematic |
-| s11_l1 | ≤ -8 | -8.381 | -6.54 | -7.774 | -11.17 | dB | every block schematic |
-| stability_l1 | ≥ 1 | 1.037 | 1.048 | 1.047 | 1.029 |  | every block schematic |
-| imbalance_l1 | ≤ 1 | 0.1796 | 0.3305 | 0.09928 | 0.4202 | dB | every block schematic |
-| phase_error_l1 | ≤ 8 | 12.83 | 20.45 | 15.97 | 7.777 | deg | every block schematic |
-| imbalance_mismatch_l1 | ≤ 1 | 0.3894 (worst of 20 samples) |  |  |  | dB | every block schematic |
-| phase_error_mismatch_l1 | ≤ 8 | 13.15 (worst of 20 samples) |  |  |  | deg | every block schematic |
-| ip1db_l1 | ≥ -28 | -19.12 | -19.31 | -19.33 | -19.19 | dBm | every block schematic |
-| detector_l1 | ≤ 3 | 0.05023 | 0.5699 | 0.7234 | 0.08518 | dB | every block schematic |
-| test_shift_l1 | ≤ 0.3 | 0.004442 | 0.004986 | 0.005238 | 0.004041 | dB | every block schematic |
-| function_l1 | ≥ 18 | 23.03 | 21.75 | 24.76 | 23.26 | dB | every block schematic |
+| gain_l1 | ≥ 18 |  |  |  |  | dB | not run by make schematic |
+| nf_l1 | ≤ 5 |  |  |  |  | dB | not run by make schematic |
+| nf_typical_l1 (stretch) | ≤ 3.5 |  |  |  |  | dB | not run by make schematic |
+| s11_l1 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
+| stability_l1 | ≥ 1 |  |  |  |  |  | not run by make schematic |
+| imbalance_l1 | ≤ 1 |  |  |  |  | dB | not run by make schematic |
+| phase_error_l1 | ≤ 8 |  |  |  |  | deg | not run by make schematic |
+| imbalance_mismatch_l1 | ≤ 1 |  |  |  |  | dB | not run by make schematic |
+| phase_error_mismatch_l1 | ≤ 8 |  |  |  |  | deg | not run by make schematic |
+| ip1db_l1 | ≥ -28 |  |  |  |  | dBm | not run by make schematic |
+| detector_l1 | ≤ 3 |  |  |  |  | dB | not run by make schematic |
+| test_shift_l1 | ≤ 0.3 |  |  |  |  | dB | not run by make schematic |
+| function_l1 | ≥ 18 |  |  |  |  | dB | not run by make schematic |
 | model_agreement_l1 | ≤ 1 |  |  |  |  | dB | not run by make schematic |
-| s11_lower_band (stretch) | ≤ -8 | -12.02 | -12.18 | -14.01 | -10.43 | dB | every block schematic |
-| s11_upper_band (stretch) | ≤ -8 | -7.898 | -6.187 | -7.347 | -10.45 | dB | every block schematic |
+| s11_lower_band (stretch) | ≤ -8 |  |  |  |  | dB | not run by make schematic |
+| s11_upper_band (stretch) | ≤ -8 |  |  |  |  | dB | not run by make schematic |
 | logic_bench | ≤ 0 |  |  |  |  |  | not run by make schematic |
 | flow_setup_slack | ≥ 0 |  |  |  |  | ns | not run by make schematic |
 | flow_hold_slack | ≥ 0 |  |  |  |  | ns | not run by make schematic |
 | flow_violations | ≤ 0 |  |  |  |  |  | not run by make schematic |
 | function_modes | ≤ 0 |  |  |  |  |  | not run by make schematic |
-| bias_loop_phase_margin | ≥ 45 | 79.86 | 73.98 | 92.44 | 85.69 | deg | every block schematic |
-| psrr | ≤ -13 | -14.37 | -15.05 | -14.6 | -13.36 | dB | every block schematic |
-| stack_spread | ≤ 0.045 |  |  | 0.03209 (sigma/mean of 20 samples) |  |  | every block schematic |
-| startup_low_supply | ≤ 10 |  |  | vdd=1.55: 2.367 (worst of 20 samples) |  | us | every block schematic |
-| function_modes_mismatch | ≤ 0 |  |  | 0 (worst of 20 samples) |  |  | every block schematic |
-| restart_peak | ≤ 1.3 | 1 | 1 | 1 | 1 |  | every block schematic |
-| stack_low_ls_resistance | ≥ 2.64 and ≤ 3.96 |  |  |  | ls_rdc=0.1: 3.867 | mA | every block schematic |
-| power_supply_range (stretch) | ≤ 8 | vdd=1.71: 6.57; vdd=1.8: 6.999; vdd=1.89: 7.433 | vdd=1.71: 6.069; vdd=1.8: 6.443; vdd=1.89: 6.82 | vdd=1.71: 5.794; vdd=1.8: 6.171; vdd=1.89: 6.551 | vdd=1.71: 7.332; vdd=1.8: 7.875; vdd=1.89: 8.423 | mW | every block schematic |
-| f0_sp_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
-| f0_noise_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
-| f0_p1db_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
-| f0_detector_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
-| f0_test_mode_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
-| f0_function_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| bias_loop_phase_margin | ≥ 45 |  |  |  |  | deg | not run by make schematic |
+| psrr | ≤ -13 |  |  |  |  | dB | not run by make schematic |
+| stack_spread | ≤ 0.045 |  |  |  |  |  | not run by make schematic |
+| startup_low_supply | ≤ 10 |  |  |  |  | us | not run by make schematic |
+| function_modes_mismatch | ≤ 0 |  |  |  |  |  | not run by make schematic |
+| restart_peak | ≤ 1.3 |  |  |  |  |  | not run by make schematic |
+| stack_low_ls_resistance | ≥ 2.64 and ≤ 3.96 |  |  |  |  | mA | not run by make schematic |
+| power_supply_range (stretch) | ≤ 8 |  |  |  |  | mW | not run by make schematic |
+| f0_sp_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
+| f0_noise_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
+| f0_p1db_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
+| f0_detector_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
+| f0_test_mode_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
+| f0_function_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
 | f0_model_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
+| model_s11 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
+| model_s11_l1 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
+| band_state_model | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
+| band_state_model_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
+| band_state_sp | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
+| band_state_sp_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
+| band_state_noise | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
+| band_state_noise_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
+| band_state_p1db | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
+| band_state_p1db_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
+| band_state_detector | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
+| band_state_detector_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
+| band_state_test_mode | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
+| band_state_test_mode_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
+| band_state_function | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
+| band_state_function_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
 <!-- results end -->
 
 ![Gain and S11 over frequency](doc/gain_s11.png)
