@@ -215,7 +215,7 @@ Performance
 
 .. written by scripts/results_table.py; do not edit by hand
 
-Each cell gives the figure with lna_core extracted and the rest schematic (bash .ci/run (make check) on a clean clone of commit 0bc44b3, 2026-12-25), then on the schematics (no run, because make schematic was not run on the banked core of commit 0bc44b3 (every cell is blank)), then the model's, from the model bench of the same sign-off run. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by. A dash is a figure that the run does not make.
+Each cell gives the figure with lna_core extracted and the rest schematic (bash .ci/run (make check) on a clean clone of commit 0bc44b3, 2026-12-25), then on the schematics (signoff sim signoff/overt_balun.toml sp noise p1db --schematic at commit 9caca24, whose netlists and benches are those of 0bc44b3, 2026-12-25; the other benches were not run on the schematics), then the model's, from the model bench of the same sign-off run. A sampled row stands under the corner where it ran, with the worst of its samples or the statistic that it is judged by. A dash is a figure that the run does not make.
 
 .. list-table::
    :header-rows: 1
@@ -230,73 +230,73 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - gain
      - ≥ 18
      - dB
-     - 24.97 / - / 25.14
-     - 24.04 / - / 24.26
-     - 26.97 / - / 27.19
-     - 24.84 / - / 24.94
+     - 24.97 / 25.86 / 25.14
+     - 24.04 / 25.11 / 24.26
+     - 26.97 / 27.95 / 27.19
+     - 24.84 / 25.56 / 24.94
    * - nf
      - ≤ 5
      - dB
-     - 3.099 / - / 3.146
-     - 4.816 / - / 4.874
-     - 2.478 / - / 2.525
-     - 2.022 / - / 2.066
+     - 3.099 / 2.873 / 3.146
+     - 4.816 / 4.428 / 4.874
+     - 2.478 / 2.283 / 2.525
+     - 2.022 / 1.915 / 2.066
    * - nf_typical (stretch)
      - ≤ 3.5
      - dB
-     - 3.099 / - / 3.146
+     - 3.099 / 2.873 / 3.146
      - 
      - 
      - 
    * - s11
      - ≤ -8
      - dB
-     - -14.64 / - / -14.43
-     - -12.43 / - / -12.12
-     - -14.93 / - / -14.71
-     - -14.77 / - / -14.69
+     - -14.64 / -15.89 / -14.43
+     - -12.43 / -15.18 / -12.12
+     - -14.93 / -18.17 / -14.71
+     - -14.77 / -13.56 / -14.69
    * - stability
      - ≥ 1
      - 
-     - 1.038 / -
-     - 1.05 / -
-     - 1.048 / -
-     - 1.03 / -
+     - 1.038 / 1.037
+     - 1.05 / 1.049
+     - 1.048 / 1.047
+     - 1.03 / 1.029
    * - imbalance
      - ≤ 1
      - dB
-     - 0.162 / - / 0.1364
-     - 0.5752 / - / 0.5488
-     - 0.1276 / - / 0.107
-     - 0.04388 / - / 0.0665
+     - 0.162 / 0.09116 / 0.1364
+     - 0.5752 / 0.4902 / 0.5488
+     - 0.1276 / 0.06246 / 0.107
+     - 0.04388 / 0.1052 / 0.0665
    * - phase_error
      - ≤ 8
      - deg
-     - 0.7445 / - / 1.308
-     - 3.417 / - / 2.542
-     - 2.921 / - / 2.285
-     - 3.786 / - / 4.123
+     - 0.7445 / 1.565 / 1.308
+     - 3.417 / 2.275 / 2.542
+     - 2.921 / 2.008 / 2.285
+     - 3.786 / 4.379 / 4.123
    * - imbalance_mismatch
      - ≤ 1
      - dB
-     - 0.3531 (worst of 20 samples) / -
+     - 0.3531 (worst of 20 samples) / 0.2561 (worst of 20 samples)
      - 
      - 
      - 
    * - phase_error_mismatch
      - ≤ 8
      - deg
-     - 1.035 (worst of 20 samples) / -
+     - 1.035 (worst of 20 samples) / 1.731 (worst of 20 samples)
      - 
      - 
      - 
    * - ip1db
      - ≥ -28
      - dBm
-     - -20.8 / - / -20.32
-     - -21.3 / - / -21.24
-     - -21.13 / - / -20.61
-     - -20.52 / - / -19.93
+     - -20.8 / -21.47 / -20.32
+     - -21.3 / -22.12 / -21.24
+     - -21.13 / -21.79 / -20.61
+     - -20.52 / -21.02 / -19.93
    * - detector
      - ≤ 3
      - dB
@@ -356,73 +356,73 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - gain_l1
      - ≥ 18
      - dB
-     - 25.78 / - / 25.98
-     - 25.3 / - / 25.57
-     - 27.97 / - / 28.25
-     - 25.35 / - / 25.43
+     - 25.78 / 26.97 / 25.98
+     - 25.3 / 26.75 / 25.57
+     - 27.97 / 29.24 / 28.25
+     - 25.35 / 26.29 / 25.43
    * - nf_l1
      - ≤ 5
      - dB
-     - 2.431 / - / 2.476
-     - 3.586 / - / 3.655
-     - 1.791 / - / 1.818
-     - 1.689 / - / 1.73
+     - 2.431 / 2.219 / 2.476
+     - 3.586 / 3.207 / 3.655
+     - 1.791 / 1.629 / 1.818
+     - 1.689 / 1.588 / 1.73
    * - nf_typical_l1 (stretch)
      - ≤ 3.5
      - dB
-     - 2.431 / - / 2.476
+     - 2.431 / 2.219 / 2.476
      - 
      - 
      - 
    * - s11_l1
      - ≤ -8
      - dB
-     - -18.12 / - / -17.05
-     - -16.07 / - / -14.68
-     - -18.66 / - / -17.9
-     - -18.12 / - / -17.35
+     - -18.12 / -13.61 / -17.05
+     - -16.07 / -13.97 / -14.68
+     - -18.66 / -13.59 / -17.9
+     - -18.12 / -12.05 / -17.35
    * - stability_l1
      - ≥ 1
      - 
-     - 1.038 / -
-     - 1.05 / -
-     - 1.048 / -
-     - 1.03 / -
+     - 1.038 / 1.037
+     - 1.05 / 1.049
+     - 1.048 / 1.047
+     - 1.03 / 1.029
    * - imbalance_l1
      - ≤ 1
      - dB
-     - 0.3485 / - / 0.3663
-     - 0.1212 / - / 0.1405
-     - 0.348 / - / 0.3623
-     - 0.4649 / - / 0.4797
+     - 0.3485 / 0.405 / 0.3663
+     - 0.1212 / 0.1902 / 0.1405
+     - 0.348 / 0.4056 / 0.3623
+     - 0.4649 / 0.5131 / 0.4797
    * - phase_error_l1
      - ≤ 8
      - deg
-     - 0.2797 / - / 0.398
-     - 3.609 / - / 2.604
-     - 3.024 / - / 2.281
-     - 2.042 / - / 2.476
+     - 0.2797 / 1.175 / 0.398
+     - 3.609 / 1.696 / 2.604
+     - 3.024 / 1.539 / 2.281
+     - 2.042 / 3.21 / 2.476
    * - imbalance_mismatch_l1
      - ≤ 1
      - dB
-     - 0.5674 (worst of 20 samples) / -
+     - 0.5674 (worst of 20 samples) / 0.5805 (worst of 20 samples)
      - 
      - 
      - 
    * - phase_error_mismatch_l1
      - ≤ 8
      - deg
-     - 0.6781 (worst of 20 samples) / -
+     - 0.6781 (worst of 20 samples) / 1.388 (worst of 20 samples)
      - 
      - 
      - 
    * - ip1db_l1
      - ≥ -28
      - dBm
-     - -21.94 / - / -21.57
-     - -22.94 / - / -22.91
-     - -22.72 / - / -22.32
-     - -21.41 / - / -20.85
+     - -21.94 / -22.85 / -21.57
+     - -22.94 / -23.96 / -22.91
+     - -22.72 / -23.52 / -22.32
+     - -21.41 / -21.91 / -20.85
    * - detector_l1
      - ≤ 3
      - dB
@@ -454,17 +454,17 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - s11_lower_band (stretch)
      - ≤ -8
      - dB
-     - -13.3 / -
-     - -12.13 / -
-     - -14.59 / -
-     - -12.32 / -
+     - -13.3 / -12.97
+     - -12.13 / -13.67
+     - -14.59 / -15.26
+     - -12.32 / -10.95
    * - s11_upper_band (stretch)
      - ≤ -8
      - dB
-     - -17.88 / -
-     - -15.61 / -
-     - -18.51 / -
-     - -17.83 / -
+     - -17.88 / -13.31
+     - -15.61 / -13.64
+     - -18.51 / -13.3
+     - -17.83 / -11.81
    * - logic_bench
      - ≤ 0
      - 
@@ -519,7 +519,7 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
      - 
      - 
      - 
-     - 0.03593 (sigma/mean of 20 samples) / -
+     - 0.03593 (sigma/mean of 20 samples) / 0.02248 (sigma/mean of 20 samples)
      - 
    * - startup_low_supply
      - ≤ 10
@@ -548,7 +548,7 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
      - 
      - 
      - 
-     - ls_rdc=0.1: 3.879 / -
+     - ls_rdc=0.1: 3.879 / ls_rdc=0.1: 3.867
    * - power_supply_range (stretch)
      - ≤ 8
      - mW
@@ -559,24 +559,24 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - f0_sp_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / -
-     - 1575.42 / -
-     - 1575.42 / -
-     - 1575.42 / -
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
    * - f0_noise_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / -
-     - 1575.42 / -
-     - 1575.42 / -
-     - 1575.42 / -
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
    * - f0_p1db_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
-     - 1575.42 / -
-     - 1575.42 / -
-     - 1575.42 / -
-     - 1575.42 / -
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
+     - 1575.42 / 1575.42
    * - f0_detector_l1
      - ≥ 1575.4 and ≤ 1575.5
      - MHz
@@ -636,45 +636,45 @@ Each cell gives the figure with lna_core extracted and the rest schematic (bash 
    * - band_state_sp
      - ≥ 0.9
      - 
-     - 1 / -
-     - 1 / -
-     - 1 / -
-     - 1 / -
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
    * - band_state_sp_l1
      - ≥ -0.1 and ≤ 0.1
      - 
-     - 2.59e-09 / -
-     - 6.679e-09 / -
-     - 1.864e-09 / -
-     - 2.64e-09 / -
+     - 2.59e-09 / 2.59e-09
+     - 6.679e-09 / 6.678e-09
+     - 1.864e-09 / 1.864e-09
+     - 2.64e-09 / 2.64e-09
    * - band_state_noise
      - ≥ 0.9
      - 
-     - 1 / -
-     - 1 / -
-     - 1 / -
-     - 1 / -
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
    * - band_state_noise_l1
      - ≥ -0.1 and ≤ 0.1
      - 
-     - 2.59e-09 / -
-     - 6.679e-09 / -
-     - 1.864e-09 / -
-     - 2.64e-09 / -
+     - 2.59e-09 / 2.59e-09
+     - 6.679e-09 / 6.678e-09
+     - 1.864e-09 / 1.864e-09
+     - 2.64e-09 / 2.64e-09
    * - band_state_p1db
      - ≥ 0.9
      - 
-     - 0.9999 / -
-     - 0.9999 / -
-     - 0.9997 / -
-     - 0.9998 / -
+     - 0.9999 / 0.9999
+     - 0.9999 / 1
+     - 0.9997 / 1
+     - 0.9998 / 1
    * - band_state_p1db_l1
      - ≥ -0.1 and ≤ 0.1
      - 
-     - 0.0012 / -
-     - 0.0003342 / -
-     - 0.0007937 / -
-     - 0.002817 / -
+     - 0.0012 / 0.00297
+     - 0.0003342 / 0.001116
+     - 0.0007937 / 0.001898
+     - 0.002817 / 0.002754
    * - band_state_detector
      - ≥ 0.9
      - 

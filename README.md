@@ -65,8 +65,9 @@ own run saw, and rows hold both in each band.
 Every bench simulates lna_core from its layout, extracted with capacitance
 only, and the other blocks from their schematics. signoff labels such rows
 "schematic" because some blocks are, so the tables below say which blocks
-were extracted. The schematic figures come from `make schematic`, where
-lna_core is its netlist without wire estimates. The model's rows compare the
+were extracted. The schematic figures come from the run named in their
+table's caption (`make schematic` runs every bench), where lna_core is its
+netlist without wire estimates. The model's rows compare the
 behavioural model with the macro's gain simulated in the same bench, and its
 other figures stand beside the transistors' in the datasheet. The flow's rows
 are the worst slack over the flow's slow and fast corners with a 5% derate,
@@ -156,80 +157,80 @@ The lna_core configuration, from bash .ci/run (make check) on a clean clone of c
 |---|---|---|---|---|---|---|---|
 | gain | ≥ 18 | 24.97 | 24.04 | 26.97 | 24.84 | dB | lna_core extracted, the rest schematic |
 
-Whole macro on the schematics, from no run, because make schematic was not run on the banked core of commit 0bc44b3 (every cell is blank).
+Whole macro on the schematics, from signoff sim signoff/overt_balun.toml sp noise p1db --schematic at commit 9caca24, whose netlists and benches are those of 0bc44b3, 2026-12-25; the other benches were not run on the schematics.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Netlists |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 18 |  |  |  |  | dB | not run by make schematic |
-| nf | ≤ 5 |  |  |  |  | dB | not run by make schematic |
-| nf_typical (stretch) | ≤ 3.5 |  |  |  |  | dB | not run by make schematic |
-| s11 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
-| stability | ≥ 1 |  |  |  |  |  | not run by make schematic |
-| imbalance | ≤ 1 |  |  |  |  | dB | not run by make schematic |
-| phase_error | ≤ 8 |  |  |  |  | deg | not run by make schematic |
-| imbalance_mismatch | ≤ 1 |  |  |  |  | dB | not run by make schematic |
-| phase_error_mismatch | ≤ 8 |  |  |  |  | deg | not run by make schematic |
-| ip1db | ≥ -28 |  |  |  |  | dBm | not run by make schematic |
-| detector | ≤ 3 |  |  |  |  | dB | not run by make schematic |
-| test_shift | ≤ 0.3 |  |  |  |  | dB | not run by make schematic |
-| power | ≤ 8 |  |  |  |  | mW | not run by make schematic |
-| function_typical | ≥ 18 |  |  |  |  | dB | not run by make schematic |
-| function | ≥ 18 |  |  |  |  | dB | not run by make schematic |
-| startup | ≤ 10 |  |  |  |  | us | not run by make schematic |
-| model_agreement | ≤ 1 |  |  |  |  | dB | not run by make schematic |
-| model_iip3 (stretch) | ≥ -18 |  |  |  |  | dBm | not run by make schematic |
-| gain_l1 | ≥ 18 |  |  |  |  | dB | not run by make schematic |
-| nf_l1 | ≤ 5 |  |  |  |  | dB | not run by make schematic |
-| nf_typical_l1 (stretch) | ≤ 3.5 |  |  |  |  | dB | not run by make schematic |
-| s11_l1 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
-| stability_l1 | ≥ 1 |  |  |  |  |  | not run by make schematic |
-| imbalance_l1 | ≤ 1 |  |  |  |  | dB | not run by make schematic |
-| phase_error_l1 | ≤ 8 |  |  |  |  | deg | not run by make schematic |
-| imbalance_mismatch_l1 | ≤ 1 |  |  |  |  | dB | not run by make schematic |
-| phase_error_mismatch_l1 | ≤ 8 |  |  |  |  | deg | not run by make schematic |
-| ip1db_l1 | ≥ -28 |  |  |  |  | dBm | not run by make schematic |
-| detector_l1 | ≤ 3 |  |  |  |  | dB | not run by make schematic |
-| test_shift_l1 | ≤ 0.3 |  |  |  |  | dB | not run by make schematic |
-| function_l1 | ≥ 18 |  |  |  |  | dB | not run by make schematic |
-| model_agreement_l1 | ≤ 1 |  |  |  |  | dB | not run by make schematic |
-| s11_lower_band (stretch) | ≤ -8 |  |  |  |  | dB | not run by make schematic |
-| s11_upper_band (stretch) | ≤ -8 |  |  |  |  | dB | not run by make schematic |
-| logic_bench | ≤ 0 |  |  |  |  |  | not run by make schematic |
-| flow_setup_slack | ≥ 0 |  |  |  |  | ns | not run by make schematic |
-| flow_hold_slack | ≥ 0 |  |  |  |  | ns | not run by make schematic |
-| flow_violations | ≤ 0 |  |  |  |  |  | not run by make schematic |
-| function_modes | ≤ 0 |  |  |  |  |  | not run by make schematic |
-| bias_loop_phase_margin | ≥ 45 |  |  |  |  | deg | not run by make schematic |
-| psrr | ≤ -13 |  |  |  |  | dB | not run by make schematic |
-| stack_spread | ≤ 0.045 |  |  |  |  |  | not run by make schematic |
-| startup_low_supply | ≤ 10 |  |  |  |  | us | not run by make schematic |
-| function_modes_mismatch | ≤ 0 |  |  |  |  |  | not run by make schematic |
-| restart_peak | ≤ 1.3 |  |  |  |  |  | not run by make schematic |
-| stack_low_ls_resistance | ≥ 2.64 and ≤ 3.96 |  |  |  |  | mA | not run by make schematic |
-| power_supply_range (stretch) | ≤ 8 |  |  |  |  | mW | not run by make schematic |
-| f0_sp_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
-| f0_noise_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
-| f0_p1db_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
-| f0_detector_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
-| f0_test_mode_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
-| f0_function_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
-| f0_model_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run by make schematic |
-| model_s11 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
-| model_s11_l1 | ≤ -8 |  |  |  |  | dB | not run by make schematic |
-| band_state_model | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
-| band_state_model_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
-| band_state_sp | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
-| band_state_sp_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
-| band_state_noise | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
-| band_state_noise_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
-| band_state_p1db | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
-| band_state_p1db_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
-| band_state_detector | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
-| band_state_detector_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
-| band_state_test_mode | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
-| band_state_test_mode_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
-| band_state_function | ≥ 0.9 |  |  |  |  |  | not run by make schematic |
-| band_state_function_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run by make schematic |
+| gain | ≥ 18 | 25.86 | 25.11 | 27.95 | 25.56 | dB | every block schematic |
+| nf | ≤ 5 | 2.873 | 4.428 | 2.283 | 1.915 | dB | every block schematic |
+| nf_typical (stretch) | ≤ 3.5 | 2.873 |  |  |  | dB | every block schematic |
+| s11 | ≤ -8 | -15.89 | -15.18 | -18.17 | -13.56 | dB | every block schematic |
+| stability | ≥ 1 | 1.037 | 1.049 | 1.047 | 1.029 |  | every block schematic |
+| imbalance | ≤ 1 | 0.09116 | 0.4902 | 0.06246 | 0.1052 | dB | every block schematic |
+| phase_error | ≤ 8 | 1.565 | 2.275 | 2.008 | 4.379 | deg | every block schematic |
+| imbalance_mismatch | ≤ 1 | 0.2561 (worst of 20 samples) |  |  |  | dB | every block schematic |
+| phase_error_mismatch | ≤ 8 | 1.731 (worst of 20 samples) |  |  |  | deg | every block schematic |
+| ip1db | ≥ -28 | -21.47 | -22.12 | -21.79 | -21.02 | dBm | every block schematic |
+| detector | ≤ 3 |  |  |  |  | dB | not run on the schematics |
+| test_shift | ≤ 0.3 |  |  |  |  | dB | not run on the schematics |
+| power | ≤ 8 |  |  |  |  | mW | not run on the schematics |
+| function_typical | ≥ 18 |  |  |  |  | dB | not run on the schematics |
+| function | ≥ 18 |  |  |  |  | dB | not run on the schematics |
+| startup | ≤ 10 |  |  |  |  | us | not run on the schematics |
+| model_agreement | ≤ 1 |  |  |  |  | dB | not run on the schematics |
+| model_iip3 (stretch) | ≥ -18 |  |  |  |  | dBm | not run on the schematics |
+| gain_l1 | ≥ 18 | 26.97 | 26.75 | 29.24 | 26.29 | dB | every block schematic |
+| nf_l1 | ≤ 5 | 2.219 | 3.207 | 1.629 | 1.588 | dB | every block schematic |
+| nf_typical_l1 (stretch) | ≤ 3.5 | 2.219 |  |  |  | dB | every block schematic |
+| s11_l1 | ≤ -8 | -13.61 | -13.97 | -13.59 | -12.05 | dB | every block schematic |
+| stability_l1 | ≥ 1 | 1.037 | 1.049 | 1.047 | 1.029 |  | every block schematic |
+| imbalance_l1 | ≤ 1 | 0.405 | 0.1902 | 0.4056 | 0.5131 | dB | every block schematic |
+| phase_error_l1 | ≤ 8 | 1.175 | 1.696 | 1.539 | 3.21 | deg | every block schematic |
+| imbalance_mismatch_l1 | ≤ 1 | 0.5805 (worst of 20 samples) |  |  |  | dB | every block schematic |
+| phase_error_mismatch_l1 | ≤ 8 | 1.388 (worst of 20 samples) |  |  |  | deg | every block schematic |
+| ip1db_l1 | ≥ -28 | -22.85 | -23.96 | -23.52 | -21.91 | dBm | every block schematic |
+| detector_l1 | ≤ 3 |  |  |  |  | dB | not run on the schematics |
+| test_shift_l1 | ≤ 0.3 |  |  |  |  | dB | not run on the schematics |
+| function_l1 | ≥ 18 |  |  |  |  | dB | not run on the schematics |
+| model_agreement_l1 | ≤ 1 |  |  |  |  | dB | not run on the schematics |
+| s11_lower_band (stretch) | ≤ -8 | -12.97 | -13.67 | -15.26 | -10.95 | dB | every block schematic |
+| s11_upper_band (stretch) | ≤ -8 | -13.31 | -13.64 | -13.3 | -11.81 | dB | every block schematic |
+| logic_bench | ≤ 0 |  |  |  |  |  | not run on the schematics |
+| flow_setup_slack | ≥ 0 |  |  |  |  | ns | not run on the schematics |
+| flow_hold_slack | ≥ 0 |  |  |  |  | ns | not run on the schematics |
+| flow_violations | ≤ 0 |  |  |  |  |  | not run on the schematics |
+| function_modes | ≤ 0 |  |  |  |  |  | not run on the schematics |
+| bias_loop_phase_margin | ≥ 45 |  |  |  |  | deg | not run on the schematics |
+| psrr | ≤ -13 |  |  |  |  | dB | not run on the schematics |
+| stack_spread | ≤ 0.045 |  |  | 0.02248 (sigma/mean of 20 samples) |  |  | every block schematic |
+| startup_low_supply | ≤ 10 |  |  |  |  | us | not run on the schematics |
+| function_modes_mismatch | ≤ 0 |  |  |  |  |  | not run on the schematics |
+| restart_peak | ≤ 1.3 |  |  |  |  |  | not run on the schematics |
+| stack_low_ls_resistance | ≥ 2.64 and ≤ 3.96 |  |  |  | ls_rdc=0.1: 3.867 | mA | every block schematic |
+| power_supply_range (stretch) | ≤ 8 |  |  |  |  | mW | not run on the schematics |
+| f0_sp_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_noise_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_p1db_l1 | ≥ 1575.4 and ≤ 1575.5 | 1575.42 | 1575.42 | 1575.42 | 1575.42 | MHz | every block schematic |
+| f0_detector_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run on the schematics |
+| f0_test_mode_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run on the schematics |
+| f0_function_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run on the schematics |
+| f0_model_l1 | ≥ 1575.4 and ≤ 1575.5 |  |  |  |  | MHz | not run on the schematics |
+| model_s11 | ≤ -8 |  |  |  |  | dB | not run on the schematics |
+| model_s11_l1 | ≤ -8 |  |  |  |  | dB | not run on the schematics |
+| band_state_model | ≥ 0.9 |  |  |  |  |  | not run on the schematics |
+| band_state_model_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run on the schematics |
+| band_state_sp | ≥ 0.9 | 1 | 1 | 1 | 1 |  | every block schematic |
+| band_state_sp_l1 | ≥ -0.1 and ≤ 0.1 | 2.59e-09 | 6.678e-09 | 1.864e-09 | 2.64e-09 |  | every block schematic |
+| band_state_noise | ≥ 0.9 | 1 | 1 | 1 | 1 |  | every block schematic |
+| band_state_noise_l1 | ≥ -0.1 and ≤ 0.1 | 2.59e-09 | 6.678e-09 | 1.864e-09 | 2.64e-09 |  | every block schematic |
+| band_state_p1db | ≥ 0.9 | 0.9999 | 1 | 1 | 1 |  | every block schematic |
+| band_state_p1db_l1 | ≥ -0.1 and ≤ 0.1 | 0.00297 | 0.001116 | 0.001898 | 0.002754 |  | every block schematic |
+| band_state_detector | ≥ 0.9 |  |  |  |  |  | not run on the schematics |
+| band_state_detector_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run on the schematics |
+| band_state_test_mode | ≥ 0.9 |  |  |  |  |  | not run on the schematics |
+| band_state_test_mode_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run on the schematics |
+| band_state_function | ≥ 0.9 |  |  |  |  |  | not run on the schematics |
+| band_state_function_l1 | ≥ -0.1 and ≤ 0.1 |  |  |  |  |  | not run on the schematics |
 <!-- results end -->
 
 ![Gain and S11 over frequency](doc/gain_s11.png)
