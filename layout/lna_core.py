@@ -178,24 +178,30 @@ def input_bank(core, finger, bar):
     via(MET2, MET3, *band)
     wire(MET3, band[0], bus[0], band[2], band[3])
 
-    # gbi: the switch's gate to the gate resistor's upper head
-    stub = box(switch, "gbi")
-    pad = land(core, box(gate, "last"), MET2)
-    wire(MET2, stub[0], stub[1], pad[2], stub[3])
-    wire(MET2, pad[0], pad[1], pad[2], stub[3])
-    label(core.cell, MET2, "gbi", pad[0], stub[1], pad[2], stub[3])
-
-    # BANK_IN: from the lower head down to the core's bottom edge, clear of RX's heads
-    pad = land(core, box(gate, "first"), MET2)
-    lane = (108.6, 109.1)
-    wire(MET2, min(lane[0], pad[0]), pad[1], max(lane[1], pad[2]), pad[1] + 0.5)
-    wire(MET2, lane[0], 0.0, lane[1], pad[1] + 0.5)
-    pin(core.cell, MET2, "BANK_IN", lane[0], 0.0, lane[1], 1.0)
+    # gbi and BANK_IN, the pin's lane clear of RX's heads
+    gate_drive(core, switch, gate, "gbi", "BANK_IN", (108.6, 109.1))
 
     # ring to the cascode's ring
     middle = snap((ring[0] + ring[2]) / 2)
     wire(MET1, middle - 0.5, ring[3] - mos.RING, middle + 0.5, 120.0)
     return c1
+
+
+def gate_drive(core, switch, gate, net, name, lane):
+    """A bank switch's gate to its gate resistor's "last" head, and the resistor's "first" head to
+    the pin on the core's bottom edge, on met2 in a lane of its own."""
+    wire = core.wire
+
+    stub = box(switch, net)
+    pad = land(core, box(gate, "last"), MET2)
+    wire(MET2, min(stub[0], pad[0]), stub[1], max(stub[2], pad[2]), stub[3])
+    wire(MET2, pad[0], pad[1], pad[2], stub[3])
+    label(core.cell, MET2, net, pad[0], stub[1], pad[2], stub[3])
+
+    pad = land(core, box(gate, "first"), MET2)
+    wire(MET2, min(lane[0], pad[0]), pad[1], max(lane[1], pad[2]), pad[1] + 0.5)
+    wire(MET2, lane[0], 0.0, lane[1], pad[1] + 0.5)
+    pin(core.cell, MET2, name, lane[0], 0.0, lane[1], 1.0)
 
 
 def tail_bank(core, cascode, s_band):
@@ -256,19 +262,8 @@ def tail_bank(core, cascode, s_band):
     wire(MET4, pad[0], pad[1], band[0] + 1.2, pad[3])
     wire(MET4, band[0], band[1], band[0] + 1.2, pad[3])
 
-    # gbt: the switch's gate to the gate resistor's lower head
-    stub = box(switch, "gbt")
-    pad = land(core, box(gate, "last"), MET2)
-    wire(MET2, pad[0], stub[1], stub[2], stub[3])
-    wire(MET2, pad[0], pad[1], pad[2], stub[3])
-    label(core.cell, MET2, "gbt", pad[0], stub[1], pad[2], stub[3])
-
-    # BANK_TAIL: from the upper head down the cascode's left to the core's bottom edge
-    pad = land(core, box(gate, "first"), MET2)
-    lane = (70.8, 71.3)
-    wire(MET2, lane[0], pad[1], pad[2], pad[1] + 0.5)
-    wire(MET2, lane[0], 0.0, lane[1], pad[1] + 0.5)
-    pin(core.cell, MET2, "BANK_TAIL", lane[0], 0.0, lane[1], 1.0)
+    # gbt and BANK_TAIL, the pin's lane down the cascode's left
+    gate_drive(core, switch, gate, "gbt", "BANK_TAIL", (70.8, 71.3))
 
     # ring to the cascode's ring, their psdm merged
     wire(MET1, ring[0] + 1.0, 143.0, ring[0] + 2.0, ring[1] + mos.RING)
