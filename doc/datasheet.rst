@@ -148,6 +148,14 @@ Operating conditions
      - 0.1 ohm up to its Q-8 loss at 1.227 GHz (1.35 ohm). M1's mirror has
        its source on LS too, so the stack moves by about 0.1% over that
        range (3.875 to 3.879 mA at ff_cold, ``.ci/run`` on a clean clone of commit 0bc44b3).
+   * - Supply impedance
+     - Low, as in every bench of the macro: 1 ohm, no series inductance.
+       The macro holds about 20 pF of its own decoupling (two MIM
+       capacitors of 70 by 70 um in lna_core), which resonates with about
+       1 nH near 1.227 GHz. Fed through a bond wire of about 1 nH with no
+       further decoupling, the phase error fails its 8-degree limit at
+       ff_cold with BAND low; no bench runs that case, and L1 was not run
+       with it.
 
 Sign-off corners
 ----------------

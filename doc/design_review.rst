@@ -436,7 +436,8 @@ but twelve faults were shown.
      - low
      - gm_bias's monitor output is switched off on its drain side while
        deselected, test_mux keeps its pull-down, and the function bench
-       holds an open ATEST to 5 nA and 5 mV in off and normal modes.
+       holds an open ATEST to 5 nA from its 0.9 V force in off and normal
+       modes, and to 5 mV on its 1 Mohm meter in off mode after power-up.
      - The function bench at every corner. Two recorded runs at ss_hot:
        with the pull-down alone reverted it reports no error, because the
        switched-off output no longer drives IBIAS_MON; with the pull-down
@@ -493,3 +494,10 @@ but twelve faults were shown.
      - The datasheet labels the model's IP1dB as IIP3 less 9.6 dB and
        gives its offset from the run's values.
      - A read of the datasheet against the run's values.csv.
+   * - 44
+     - Two claims held only as benched: open ATEST leaks well over 5 nA
+       near VDD at 125 C; about 1 nH supply inductance fails phase error at
+       ff_cold.
+     - medium
+     - README and datasheet name the conditions.
+     - A read of both documents.
