@@ -153,9 +153,9 @@ Operating conditions
        The macro holds about 20 pF of its own decoupling (two MIM
        capacitors of 70 by 70 um in lna_core), which resonates with about
        1 nH near 1.227 GHz. Fed through a bond wire of about 1 nH with no
-       further decoupling, the phase error fails its 8-degree limit at
-       ff_cold with BAND low; no bench runs that case, and L1 was not run
-       with it.
+       further decoupling, the phase error of the schematic fails its
+       8-degree limit at ff_cold with BAND low; no bench runs that case,
+       and L1 was not run with it.
 
 Sign-off corners
 ----------------

@@ -56,9 +56,9 @@ their DC from one node filtered to the supply, and the bias starts from
 1.55 V. In off and normal modes an open ATEST draws at most 5 nA from a
 0.9 V force, and in off mode after power-up it reads at most 5 mV on a
 1 Mohm meter, as the function bench checks at every corner. Held near VDD
-at 125 C it leaks well over 5 nA, through the deselected pfet halves of
-test_mux's two transmission gates; no bench runs that case and no
-requirement limits the pin's leakage.
+at 125 C it leaks well over 5 nA in schematic operating points, through the
+deselected pfet halves of test_mux's two transmission gates; no bench runs
+that case and no requirement limits the pin's leakage.
 Two switched-capacitor banks in lna_core retune the input match and the
 balun's tail with the same off-chip Lg: closed for L2 with BAND low, open
 for L1 with BAND high. Every bench takes a band parameter, prints the
